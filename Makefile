@@ -1,0 +1,40 @@
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+MODELS := signoff/aria_quartet.toml
+CORNERS := typ slow_cold fast_hot
+BENCHES := carrier inl heal lock dll_step jitter dtc_block latch_skew
+
+.PHONY: all cosim test typ corners check clean
+
+all: cosim
+
+cosim:
+	tclsh scripts/cosim.tcl
+
+test: cosim
+	tclsh tests/measure.test
+	tclsh tests/solver.tcl
+
+typ: cosim
+	$(SIGNOFF) sim $(MODELS) ramp --corner typ
+	tclsh scripts/plot_ramp.tcl build/signoff/aria_quartet.sim.ramp/spec/ramp/typ doc/ramp_typ.png
+
+corners: cosim
+	mkdir -p runs
+	for bench in $(BENCHES); do \
+	  for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(MODELS) $$bench --corner $$corner 2>&1 | tee -a runs/corners.log || exit 1; \
+	  done; \
+	done
+	$(SIGNOFF) sim $(MODELS) relock --corner typ 2>&1 | tee -a runs/corners.log
+	$(SIGNOFF) sim $(MODELS) relock --corner slow_cold 2>&1 | tee -a runs/corners.log
+	$(SIGNOFF) sim $(MODELS) relock --corner fast_hot 2>&1 | tee -a runs/corners.log
+
+check: test
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
