@@ -13,7 +13,16 @@ cosim:
 
 test: cosim
 	tclsh tests/measure.test
-	tclsh tests/solver.tcl
+	tclsh tests/phase.test
+	tclsh tests/toggles.test
+	tclsh tests/post.test
+	tclsh scripts/dphi.tcl
+	tclsh scripts/words.tcl
+	git diff --exit-code tests/cases
+	mkdir -p build/solver
+	iverilog -g2012 -o build/solver/solver_tb.vvp tests/solver_tb.sv rtl/solver.sv
+	vvp -n build/solver/solver_tb.vvp
+	tclsh tests/solver_reset.tcl
 
 typ: cosim
 	$(SIGNOFF) sim $(MODELS) ramp --corner typ

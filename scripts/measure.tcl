@@ -233,8 +233,9 @@ proc measure::inl_lsb {measured targets} {
 #   expected: list of {frame time direction}, in time order
 #   rises, falls: measured output edges
 #   window: largest distance of an edge from its target after the offset
-# Returns a dict: offset, errors (one per matched edge), missing and extra
-# (lists of frames), each extra edge credited to the frame before it.
+# Returns a dict: offset; errors, measured and positions (the index in
+# expected), one each per matched edge; missing and extra (lists of
+# frames), each extra edge credited to the frame before it.
 proc measure::match_edges {expected rises falls window} {
     if {[llength $expected] == 0} {
         error "measure: no scheduled edges"
@@ -269,6 +270,7 @@ proc measure::match_edges {expected rises falls window} {
     set used [lrepeat [llength $edges] 0]
     set matched {}
     set missing {}
+    set position 0
     foreach item $expected {
         lassign $item frame target direction
         set best -1
@@ -287,8 +289,9 @@ proc measure::match_edges {expected rises falls window} {
             lappend missing $frame
         } else {
             lset used $best 1
-            lappend matched [list [lindex $edges $best 0] $target]
+            lappend matched [list [lindex $edges $best 0] $target $position]
         }
+        incr position
     }
 
     set extra {}
@@ -312,17 +315,21 @@ proc measure::match_edges {expected rises falls window} {
     }
 
     set errors {}
+    set measured {}
+    set positions {}
     set fine_offset $offset
     if {[llength $matched] > 0} {
-        set measured {}
         set targets {}
         foreach pair $matched {
-            lappend measured [lindex $pair 0]
-            lappend targets [lindex $pair 1]
+            lassign $pair t target position
+            lappend measured $t
+            lappend targets $target
+            lappend positions $position
         }
         lassign [measure::midrange_errors $measured $targets] fine_offset errors
     }
-    return [dict create offset $fine_offset errors $errors missing $missing extra $extra]
+    return [dict create offset $fine_offset errors $errors measured $measured \
+        positions $positions missing $missing extra $extra]
 }
 
 # frames with a missing or an extra edge

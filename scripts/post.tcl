@@ -198,6 +198,151 @@ switch -- $bench {
             figure power_mw [expr {abs($current) * [environment SIGNOFF_VDD] * 1e3}]
         }
     }
+    inl -
+    heal {
+        set table [measure::read_table [file join $folder waves.dat]]
+        set t [measure::column $table time]
+        set lsb $measure::lsb
+        set schedule [toggles::read_schedule [option schedule]]
+        set tau0 [measure::crossings $t [measure::column $table tap0] $level rise]
+        set last [lindex $schedule end 0]
+        if {[llength $tau0] <= $last + 1} {
+            error "post: [llength $tau0] frames, frame $last and the next one are needed"
+        }
+        set pa [measure::column $table pa]
+        set first [lindex $schedule 0 0]
+        set start [lindex $tau0 $first]
+        set start_level [expr {[measure::sample $t $pa $start] > $level}]
+
+        set fired {}
+        set carrier {}
+        foreach frame $schedule {
+            lassign $frame f word undisturbed tag
+            lappend fired [list $f [lindex $tau0 $f] $word]
+            lappend carrier [list $f [lindex $tau0 $f] $undisturbed]
+        }
+        set scheduled [toggles::scheduled $fired $start_level $lsb]
+        set rises [measure::crossings $t $pa $level rise $start]
+        set falls [measure::crossings $t $pa $level fall $start]
+        set result [measure::match_edges $scheduled $rises $falls [expr {20 * $lsb}]]
+        set missing [llength [dict get $result missing]]
+        set extra [llength [dict get $result extra]]
+        if {$bench eq "inl" && ($missing || $extra)} {
+            error "post: $missing scheduled edges missing and $extra extra, in frames [dict get $result missing] [dict get $result extra]"
+        }
+
+        set pairs [tap_pairs $table]
+        set first_delay ""
+        foreach pair $pairs {
+            if {[lindex $pair 0] >= $start - $period / 2} {
+                set first_delay [lindex $pair 1]
+                break
+            }
+        }
+        if {$first_delay eq ""} {
+            error "post: no line delay at frame $first"
+        }
+        figure preset_error_ps [expr {($first_delay - $period) * 1e12}]
+
+        if {$bench eq "inl"} {
+            set measured [dict get $result measured]
+            set positions [dict get $result positions]
+            figure inl_lsb [expr {[measure::worst_abs [dict get $result errors]] / $lsb}]
+
+            # line term: every tap at code 0; dtc term: each fine sweep against
+            # its own code 0, tap and level; rise against fall
+            set tap_measured {}
+            set tap_targets {}
+            set groups [dict create]
+            set tags [dict create]
+            foreach frame $schedule {
+                dict set tags [lindex $frame 0] [lindex $frame 3]
+            }
+            set rise_sum 0.0
+            set fall_sum 0.0
+            set rise_count 0
+            set fall_count 0
+            set history [dict create]
+            foreach m $measured position $positions {
+                lassign [lindex $scheduled $position] f target direction quarter k
+                set residual [expr {$m - $target}]
+                if {($k & 31) == 0} {
+                    lappend tap_measured $m
+                    lappend tap_targets $target
+                }
+                if {[dict get $tags $f] eq "sweep" && "$quarter [expr {$k >> 5}]" in {{1 1} {2 0}}} {
+                    dict lappend groups [list $quarter [expr {$k >> 5}] $direction] [list [expr {$k & 31}] $residual]
+                }
+                if {$direction} {
+                    set rise_sum [expr {$rise_sum + $residual}]
+                    incr rise_count
+                } else {
+                    set fall_sum [expr {$fall_sum + $residual}]
+                    incr fall_count
+                }
+                if {$quarter == 1 && [dict get $tags $f] in {after_31 after_63}} {
+                    dict set history [dict get $tags $f] [expr {$m - [lindex $tau0 $f]}]
+                }
+            }
+            figure taps_lsb [measure::inl_lsb $tap_measured $tap_targets]
+            set fine_worst 0.0
+            dict for {group points} $groups {
+                set reference ""
+                foreach point $points {
+                    if {[lindex $point 0] == 0} {
+                        set reference [lindex $point 1]
+                    }
+                }
+                if {$reference eq "" || [llength $points] != 32} {
+                    error "post: fine sweep $group has [llength $points] codes"
+                }
+                set fine_measured {}
+                set fine_targets {}
+                foreach point $points {
+                    lappend fine_measured [expr {[lindex $point 1] - $reference}]
+                    lappend fine_targets 0.0
+                }
+                set fine_worst [expr {max($fine_worst, [measure::inl_lsb $fine_measured $fine_targets])}]
+            }
+            figure fine_lsb $fine_worst
+            if {$rise_count == 0 || $fall_count == 0} {
+                error "post: edges of one direction only"
+            }
+            figure polarity_lsb [expr {($rise_sum / $rise_count - $fall_sum / $fall_count) / $lsb}]
+            if {[dict size $history] != 2} {
+                error "post: the code 31 edges after 31 and after 63 were not both measured"
+            }
+            figure history_lsb [expr {([dict get $history after_63] - [dict get $history after_31]) / $lsb}]
+        } else {
+            # levels between the undisturbed carrier's edges, read after the
+            # output latency; the interval after each disabled edge is left out
+            set offset [dict get $result offset]
+            set reference [toggles::scheduled $carrier $start_level $lsb]
+            set fired_times {}
+            foreach pulse [toggles::pulses $fired $lsb] {
+                lappend fired_times [lindex $pulse 1]
+            }
+            set checkpoints {}
+            set skipped {}
+            foreach edge [lrange $reference 0 end-1] next [lrange $reference 1 end] {
+                set time [expr {([lindex $edge 1] + [lindex $next 1]) / 2 + $offset}]
+                set check [list $time [lindex $edge 2]]
+                if {[lindex $edge 1] in $fired_times} {
+                    lappend checkpoints $check
+                } else {
+                    lappend skipped $check
+                }
+            }
+            if {[llength $skipped] == 0} {
+                error "post: no edge of the carrier was disabled"
+            }
+            if {[measure::wrong_levels $t $pa $level $skipped] == 0} {
+                error "post: the disabled edges still reached the output"
+            }
+            figure wrong_levels [measure::wrong_levels $t $pa $level $checkpoints]
+            figure checked_levels [llength $checkpoints]
+        }
+    }
     default {
         error "post: no bench $bench"
     }

@@ -31,7 +31,7 @@ proc toggles::word {bits} {
 # edges that the words schedule, with the level of the carrier before the
 # first one; a quarter whose level the carrier already has makes no edge.
 #   frames: list of {frame tau0 code}
-# Returns a list of {frame time direction}.
+# Returns a list of {frame time direction quarter k}.
 proc toggles::scheduled {frames start_level lsb} {
     set level $start_level
     set edges {}
@@ -41,13 +41,31 @@ proc toggles::scheduled {frames start_level lsb} {
         foreach quarter [toggles::quarters $code] {
             lassign $quarter e k target
             if {$e && $target != $level} {
-                lappend edges [list $index [expr {$tau0 + (64 * $i + $k) * $lsb}] $target]
+                lappend edges [list $index [expr {$tau0 + (64 * $i + $k) * $lsb}] $target $i $k]
                 set level $target
             }
             incr i
         }
     }
     return $edges
+}
+
+# every pulse that the words fire, whatever the carrier's level:
+# a list of {frame time level}
+proc toggles::pulses {frames lsb} {
+    set pulses {}
+    foreach frame $frames {
+        lassign $frame index tau0 code
+        set i 0
+        foreach quarter [toggles::quarters $code] {
+            lassign $quarter e k target
+            if {$e} {
+                lappend pulses [list $index [expr {$tau0 + (64 * $i + $k) * $lsb}] $target]
+            }
+            incr i
+        }
+    }
+    return $pulses
 }
 
 # number of edges a word makes from a level, and the level after it
@@ -127,4 +145,31 @@ proc toggles::increments {path first_edge period edges} {
         lappend result $value
     }
     return $result
+}
+
+# schedule written by scripts/words.tcl: list of {frame fired carrier tag}
+proc toggles::read_schedule {path} {
+    if {![file readable $path]} {
+        error "toggles: no schedule $path"
+    }
+    set channel [open $path r]
+    set frames {}
+    set row 0
+    foreach line [split [read $channel] "\n"] {
+        incr row
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\d+) ([0-9a-f]{8}) ([0-9a-f]{8}) (\w+)$} $line -> frame fired carrier tag]} {
+            close $channel
+            error "toggles: $path line $row is not a frame, two words and a tag"
+        }
+        lappend frames [list $frame [expr {"0x$fired"}] [expr {"0x$carrier"}] $tag]
+    }
+    close $channel
+    if {[llength $frames] == 0} {
+        error "toggles: $path schedules nothing"
+    }
+    return $frames
 }

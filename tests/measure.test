@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+file mkdir [file join [file dirname [info script]] .. build tests]
+configure -tmpdir [file join [file dirname [info script]] .. build tests]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 proc near {a b {tolerance 1e-15}} {
@@ -254,6 +256,13 @@ test match-5 {edge errors are signed and offset by the midrange} -body {
     list [near [lindex [dict get $r errors] 0] $lsb 1e-18] \
         [near [measure::worst_abs [dict get $r errors]] $lsb 1e-18]
 } -result {1 1}
+
+test match-7 {matched edges keep their place in the schedule} -body {
+    set r [measure::match_edges [scheduled] \
+        [list [expr {10 * $lsb + 400e-12}] [expr {266 * $lsb + 400e-12}]] \
+        [list [expr {356 * $lsb + 400e-12}]] 100e-12]
+    dict get $r positions
+} -result {0 2 3}
 
 test match-6 {nothing scheduled fails} -body {
     measure::match_edges {} {1e-9} {} 100e-12

@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+file mkdir [file join [file dirname [info script]] .. build tests]
+configure -tmpdir [file join [file dirname [info script]] .. build tests]
 source [file join [file dirname [info script]] .. scripts phase.tcl]
 
 test cross-1 {2 pi from zero: a fall at mid-sample and a rise at its end} -body {

@@ -1,5 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
+file mkdir [file join [file dirname [info script]] .. build tests]
+configure -tmpdir [file join [file dirname [info script]] .. build tests]
 source [file join [file dirname [info script]] .. scripts toggles.tcl]
 
 set lsb [expr {2.5e-9 / 256}]
@@ -43,6 +45,10 @@ test scheduled-3 {levels carry from frame to frame} -body {
     lmap edge $edges {lindex $edge 2}
 } -result {0 1 0 1}
 
+test pulses-1 {pulses fire whatever the level} -body {
+    lmap pulse [toggles::pulses [list [list 0 0 0xff00bf00] [list 1 2.5e-9 0x0000bf00]] $lsb] {lindex $pulse 2}
+} -result {0 1 0}
+
 test count-1 {edges a word makes and the level after it} -body {
     list [toggles::count 0xff00bf00 1] [toggles::count 0xff00bf00 0] [toggles::count 0 1]
 } -result {{2 1} {1 1} {0 1}}
@@ -76,6 +82,19 @@ test increments-3 {a bad state fails} -body {
 test increments-4 {a missing file fails} -body {
     toggles::increments /nonexistent 1e-9 2.5e-9 1
 } -returnCodes error -match glob -result {*no vector file*}
+
+test schedule-1 {reads frames, words and tags} -body {
+    set path [vectors "# comment\n7 c1008100 c1008100 normal\n9 41008100 c1008100 no_rise\n"]
+    toggles::read_schedule $path
+} -result [list [list 7 [expr 0xc1008100] [expr 0xc1008100] normal] [list 9 [expr 0x41008100] [expr 0xc1008100] no_rise]]
+
+test schedule-2 {a garbled line fails} -body {
+    toggles::read_schedule [vectors "7 c10081 c1008100 normal\n"]
+} -returnCodes error -match glob -result {*not a frame*}
+
+test schedule-3 {an empty schedule fails} -body {
+    toggles::read_schedule [vectors "# nothing\n"]
+} -returnCodes error -match glob -result {*schedules nothing*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
