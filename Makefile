@@ -25,19 +25,18 @@ test: cosim
 	tclsh tests/solver_reset.tcl
 
 typ: cosim
-	$(SIGNOFF) sim $(MODELS) ramp --corner typ
-	tclsh scripts/plot_ramp.tcl build/signoff/aria_quartet.sim.ramp/spec/ramp/typ doc/ramp_typ.png
+	$(SIGNOFF) sim $(MODELS) ramp --corner typ --out build/typ
+	tclsh scripts/plot_ramp.tcl build/typ/spec/ramp/typ doc/ramp_typ.png
 
 corners: cosim
 	mkdir -p runs
-	for bench in $(BENCHES); do \
+	rm -f runs/failed.txt
+	for bench in $(BENCHES) relock; do \
 	  for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(MODELS) $$bench --corner $$corner 2>&1 | tee -a runs/corners.log || exit 1; \
+	    $(SIGNOFF) sim $(MODELS) $$bench --corner $$corner --out build/corners/$$bench.$$corner \
+	      > runs/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: the run failed" >> runs/failed.txt; \
 	  done; \
 	done
-	$(SIGNOFF) sim $(MODELS) relock --corner typ 2>&1 | tee -a runs/corners.log
-	$(SIGNOFF) sim $(MODELS) relock --corner slow_cold 2>&1 | tee -a runs/corners.log
-	$(SIGNOFF) sim $(MODELS) relock --corner fast_hot 2>&1 | tee -a runs/corners.log
 
 check: test
 	for config in $(CONFIGS); do \

@@ -127,12 +127,13 @@ xmgrp2 mid_go_r level vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p p
 
 * steering gates
 * setb and rst_b come from equal nands on the same edge, so the slope of the edge cannot skew
-* them by code. rst needs one inversion more, which the load on setb makes up at typ.
+* them by code. rst needs one inversion more, which the load on setb makes up at typ, taken
+* from tap to the pa gate because the slower setb edge also slows the latch.
 xmsn1 setb edge sn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsn2 sn1 go_s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmsp1 setb edge vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmsp2 setb go_s vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmsload vss setb vss vss sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmsload vss setb vss vss sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 xmrn1 rst_b edge rn1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrn2 rn1 go_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrp1 rst_b edge vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -416,3 +416,62 @@ proc measure::jitter_rms {independent coherent} {
     }
     return [expr {sqrt($power + $common * $common)}]
 }
+
+# least time from an event to the deadline that follows it: for each deadline,
+# the latest event before it (pulse end to latch reopening)
+proc measure::least_lead {events deadlines} {
+    set least ""
+    foreach deadline $deadlines {
+        set latest ""
+        foreach event $events {
+            if {$event < $deadline && ($latest eq "" || $event > $latest)} {
+                set latest $event
+            }
+        }
+        if {$latest eq ""} {
+            continue
+        }
+        set lead [expr {$deadline - $latest}]
+        if {$least eq "" || $lead < $least} {
+            set least $lead
+        }
+    }
+    if {$least eq ""} {
+        error "measure: no event comes before any deadline"
+    }
+    return $least
+}
+
+# same-edge race: after each reference edge, the first late event minus the
+# first early event, worst over the edges in which both happen within window;
+# negative where the late event won
+proc measure::race_margin {references early late window} {
+    set least ""
+    foreach reference $references {
+        set first_early ""
+        foreach t $early {
+            if {$t > $reference && $t < $reference + $window} {
+                set first_early $t
+                break
+            }
+        }
+        set first_late ""
+        foreach t [lsort -real $late] {
+            if {$t > $reference && $t < $reference + $window} {
+                set first_late $t
+                break
+            }
+        }
+        if {$first_early eq "" || $first_late eq ""} {
+            continue
+        }
+        set margin [expr {$first_late - $first_early}]
+        if {$least eq "" || $margin < $least} {
+            set least $margin
+        }
+    }
+    if {$least eq ""} {
+        error "measure: no reference edge is followed by both events"
+    }
+    return $least
+}

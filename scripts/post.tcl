@@ -79,7 +79,7 @@ switch -- $bench {
         if {[llength $before] < 5 || [llength $after] < 10} {
             error "post: too few line delays around the step ([llength $before] before, [llength $after] after)"
         }
-        figure preset_error_ps [expr {([lindex $before 0] - $period) * 1e12}]
+        figure preset_error_ps [expr {([lindex $before 1] - $period) * 1e12}]
         set settled_before [measure::mean [lrange $before end-4 end]]
         set settled_after [measure::mean [lrange $after end-4 end]]
         figure overshoot_pct [measure::overshoot_pct $after $settled_before $settled_after]
@@ -93,7 +93,7 @@ switch -- $bench {
             error "post: en must fall and rise twice, not [llength $falls] and [llength $rises] times"
         }
         set pairs [tap_pairs $table]
-        figure preset_error_ps [expr {([lindex $pairs 0 1] - $period) * 1e12}]
+        figure preset_error_ps [expr {([lindex $pairs 1 1] - $period) * 1e12}]
         set end [lindex $t end]
         figure cycles_pulse [measure::relock_cycles $pairs $period $tolerance [lindex $rises 0] [lindex $falls 1]]
         figure cycles_cycle [measure::relock_cycles $pairs $period $tolerance [lindex $rises 1] $end]
@@ -102,7 +102,8 @@ switch -- $bench {
     ramp {
         set table [measure::read_table [file join $folder waves.dat]]
         set t [measure::column $table time]
-        lassign [option frames] first last
+        set first [option first_frame]
+        set last [option last_frame]
         set latency [option latency]
         set first_edge [option first_edge]
         set lsb $measure::lsb
@@ -172,6 +173,15 @@ switch -- $bench {
         figure edge_error_lsb [expr {[measure::worst_abs [dict get $result errors]] / $lsb}]
         figure code_errors $code_errors
 
+        # matched edges against their targets, for the datasheet's plot
+        set channel [open [file join $folder edges.txt] w]
+        puts $channel "# target_s measured_s error_lsb rising"
+        foreach m [dict get $result measured] position [dict get $result positions] e [dict get $result errors] {
+            lassign [lindex $scheduled $position] f target direction
+            puts $channel [format "%.6e %.6e %.4f %d" $target $m [expr {$e / $lsb}] $direction]
+        }
+        close $channel
+
         # loop state at the first measured frame and at the end
         set pairs [tap_pairs $table]
         set first_delay ""
@@ -192,7 +202,33 @@ switch -- $bench {
         figure static_offset_ps [expr {([measure::mean $recent] - $period) * 1e12}]
 
         if {$bench eq "carrier"} {
-            lassign [option power_frames] power_first power_last
+            # dtc3 latch closing against the word that the same tap 6 edge captures
+            set tap6 [measure::crossings $t [measure::column $table tap6] $level rise]
+            set closes [measure::crossings $t [measure::column $table open3] $level fall]
+            set changes {}
+            for {set b 24} {$b < 32} {incr b} {
+                foreach direction {rise fall} {
+                    lappend changes {*}[measure::crossings $t [measure::column $table w$b] $level $direction]
+                }
+            }
+            figure hold_margin_ps [expr {[measure::race_margin $tap6 $closes $changes $period] * 1e12}]
+
+            # latest pulse end to its dtc's latch reopening
+            set least ""
+            foreach i {0 1 2 3} {
+                set ends [concat \
+                    [measure::crossings $t [measure::column $table setb$i] $level rise] \
+                    [measure::crossings $t [measure::column $table rst$i] $level fall]]
+                set opens [measure::crossings $t [measure::column $table open$i] $level rise]
+                set lead [measure::least_lead $ends $opens]
+                if {$least eq "" || $lead < $least} {
+                    set least $lead
+                }
+            }
+            figure pulse_margin_ps [expr {$least * 1e12}]
+
+            set power_first [option power_first]
+            set power_last [option power_last]
             set current [measure::average $t [measure::column $table ivdd] \
                 [lindex $tau0 $power_first] [lindex $tau0 $power_last]]
             figure power_mw [expr {abs($current) * [environment SIGNOFF_VDD] * 1e3}]

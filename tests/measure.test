@@ -313,6 +313,40 @@ test jitter-2 {swapping the kinds changes the sum} -body {
     expr {[measure::jitter_rms {3e-12 4e-12} {}] < [measure::jitter_rms {} {3e-12 4e-12}]}
 } -result 1
 
+# margins
+
+test lead-1 {latest event before each deadline, least over deadlines} -body {
+    # pulse ends at 1.0 and 3.5 ns, latch reopenings at 1.6 and 3.8 ns
+    near [measure::least_lead {1.0e-9 3.5e-9} {1.6e-9 3.8e-9}] 0.3e-9 1e-18
+} -result 1
+
+test lead-2 {the order of the deadlines does not matter} -body {
+    list [near [measure::least_lead {3.5e-9 1.0e-9} {3.8e-9 1.6e-9}] 0.3e-9 1e-18] \
+        [near [measure::least_lead {1.0e-9 3.6e-9} {3.8e-9 1.6e-9}] 0.2e-9 1e-18]
+} -result {1 1}
+
+test lead-3 {no event before any deadline fails} -body {
+    measure::least_lead {5e-9} {1e-9 2e-9}
+} -returnCodes error -match glob -result {*no event*}
+
+test race-1 {late minus early after each reference, worst kept} -body {
+    # latch closes 40 ps and 60 ps after its edges, the word changes 150 ps and 100 ps after
+    near [measure::race_margin {1e-9 3.5e-9} {1.04e-9 3.56e-9} {1.15e-9 3.6e-9} 1e-9] 40e-12 1e-18
+} -result 1
+
+test race-2 {a late event that wins gives a negative margin} -body {
+    near [measure::race_margin {1e-9} {1.10e-9} {1.05e-9 1.2e-9} 1e-9] -50e-12 1e-18
+} -result 1
+
+test race-3 {the worst edge is found in either order} -body {
+    list [near [measure::race_margin {3.5e-9 1e-9} {3.56e-9 1.04e-9} {3.6e-9 1.15e-9} 1e-9] 40e-12 1e-18] \
+        [near [measure::race_margin {1e-9 3.5e-9} {1.04e-9 3.56e-9} {1.3e-9 3.6e-9} 1e-9] 40e-12 1e-18]
+} -result {1 1}
+
+test race-4 {no edge followed by both events fails} -body {
+    measure::race_margin {1e-9} {1.04e-9} {} 1e-9
+} -returnCodes error -match glob -result {*no reference*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -1,0 +1,42 @@
+# aria-quartet
+
+aria-quartet is the transistor-level front end of a digital interpolating phase modulator in IHP SG13G2, on sg13_lv devices at 1.2 V. It places the edges of a rail-to-rail carrier for a power amplifier's gate on a grid of 9.766 ps (8 bits in each 2.5 ns sample) at 400 MS/s, for carriers of 300 to 500 MHz. A delay-locked line divides the sample into eight taps, four DTCs (tap select, 5-bit varactor DCDL and pulse generator) each own one quarter of it, and every pulse carries the level that the carrier must have after the edge into a set/reset steering latch, so a missed pulse costs one wrong level and no more. A SystemVerilog solver turns the phase increment of each sample into the four DTC words.
+
+```
+clk_ref -> input buffer -> line gate -> 8-stage starved line -> tap buffers 0..8
+                  ^                         ^ vn, vp            | tap0..7 to the DTCs, taps 4 and 6 clock the code register
+        start-up controller                 |                   | taps 0 and 8 to the PFD
+                                            |                   v
+                                  bias <- filter <- charge pump <- PFD
+
+dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> steering latch -> driver -> out
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+    make check
+    make typ
+
+make check is the test command, which CI runs. It builds the solver's co-simulation library, runs the project's own tests and then `signoff run` on each configuration in signoff/. make typ runs the increment ramp on the whole front end at typical and plots its toggle errors into doc/ramp_typ.png.
+
+`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make model, make mc, make aclr and make layout are not written yet; signoff/pending lists them.
+
+The project needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of rows, cells and faults that are not met or not built yet, each with its reason.
+
+The other tools are ngspice 45 with the IHP SG13G2 PDK, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Tcl 8.6 and, for the plot of make typ, ImageMagick.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells | one block a file, hand-written SPICE (dll, code_register, dtc, steer_latch, driver) and the top level aria_quartet.sp |
+| rtl | the solver and its d_cosim wrapper |
+| benches | ngspice testbenches |
+| scripts | Tcl: measurement library, post-processing, vector generators, co-simulation build |
+| tests | the project's own tests, and the inputs that it writes in tests/cases |
+| signoff | the signoff configuration, the locked limits and corners, and the pending list |
+| doc | datasheet, design review, bench notes and design failure notes |

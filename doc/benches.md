@@ -1,0 +1,29 @@
+# Benches
+
+Every bench is a plain ngspice deck run by `signoff`, which supplies the models, the corner and the cells. Each deck saves only the nodes that its figures need and writes them to waves.dat in its run folder, and scripts/post.tcl turns them into figures where the deck does not print its own.
+
+| bench | circuit | simulated | figures |
+|---|---|---|---|
+| carrier | whole front end with the solver in d_cosim, PA load | preset search, then 82 ns | count_errors, edge_error_lsb, power_mw, static_offset_ps, hold_margin_ps, pulse_margin_ps, preset_error_ps |
+| ramp | as carrier | preset search, then 91 ns | count_errors, edge_error_lsb, preset_error_ps |
+| inl | DLL, four DTCs, latch, driver, PA load, words from sources | preset search, then 198 ns | inl_lsb, taps_lsb, fine_lsb, polarity_lsb, history_lsb, preset_error_ps |
+| heal | as inl | preset search, then 41 ns | wrong_levels, checked_levels, preset_error_ps |
+| lock | DLL with its tap and bias loads, supply ramp | 550 ns | cycles, power_mw |
+| dll_step | as lock, preset near lock | preset search, then 137 ns | overshoot_pct, preset_error_ps |
+| relock | as dll_step, en low for 0.1 ns and for one cycle | preset search, then 360 ns | cycles_pulse, cycles_cycle, preset_error_ps |
+| latch_skew | steering latch and driver, PA load | 13.5 ns | skew_ps and delays |
+| jitter | each stage of the path to the PA gate | .noise at each switching point | rms_ps and its contributions |
+
+## Preset start
+
+A preset bench starts from an empty line with the start-up controller released and the tap 0 flip-flop not yet armed. A search of up to six secant steps in the same run sets the filter voltage so that the second line delay (tap 8 edge 1 against tap 0 edge 1) equals the period. The first edge through the empty line runs about 18 ps slower than the following ones, so it cannot serve as the target. Each preset bench prints preset_error_ps, the line delay against the period at its first measured frame, which its preset row holds within 0.5 LSB.
+
+## Operating point
+
+The whole-circuit decks need help to find their operating point, because ngspice drops every .ic value when it falls back to a transient operating point. carrier and ramp set the code register's slave latches with .ic, and inl and heal skip gmin stepping (gminsteps=0) so that source stepping runs at once. The failure note on the operating point gives the details.
+
+## Accuracy and cost
+
+The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. Against reltol=1e-4 on the heal circuit at typ (41 ns after the preset), reltol=1e-3 moved no output edge by more than 0.6 ps (0.06 LSB) and took 337 s instead of 507 s. A 20 ps maximum step together with reltol=1e-3 moved an edge by 2.9 ps and was rejected. These were runs of a copy of the heal deck with a fixed filter voltage, made on this machine with other simulations beside them.
+
+CPU_TABLE
