@@ -51,11 +51,11 @@ proc y {e} {
     expr {$top + ($y_limit - $e) / (2 * $y_limit) * ($height - $top - $bottom)}
 }
 
-set svg "<svg xmlns='http://www.w3.org/2000/svg' width='$width' height='$height' font-family='sans-serif' font-size='12'>\n"
+set svg "<svg xmlns='http://www.w3.org/2000/svg' width='$width' height='$height' font-family='DejaVu Sans' font-size='12'>\n"
 append svg "<rect width='100%' height='100%' fill='white'/>\n"
 append svg "<rect x='$left' y='$top' width='[expr {$width - $left - $right}]' height='[expr {$height - $top - $bottom}]' fill='none' stroke='black'/>\n"
 foreach e {-1.5 1.5} {
-    append svg [format "<line x1='%.1f' y1='%.1f' x2='%.1f' y2='%.1f' stroke='red' stroke-dasharray='6,4'/>\n" \
+    append svg [format "<line x1='%.1f' y1='%.1f' x2='%.1f' y2='%.1f' stroke='red'/>\n" \
         $left [y $e] [expr {$width - $right}] [y $e]]
 }
 foreach e {-2 -1 0 1 2} {
@@ -67,7 +67,7 @@ for {set t [expr {ceil($t_min / $step) * $step}]} {$t <= $t_max} {set t [expr {$
 }
 append svg "<text x='[expr {($left + $width - $right) / 2}]' y='[expr {$height - 8}]' text-anchor='middle'>target time (ns)</text>\n"
 append svg "<text x='16' y='[expr {($top + $height - $bottom) / 2}]' text-anchor='middle' transform='rotate(-90 16 [expr {($top + $height - $bottom) / 2}])'>toggle error (LSB)</text>\n"
-append svg "<text x='$left' y='20'>increment ramp 1.5 pi to 3.5 pi, typ: rising (blue) and falling (black) edges, limit 1.5 LSB (red)</text>\n"
+append svg "<text x='$left' y='20'>ramp 1.5 pi to 3.5 pi at typ, rising (blue) and falling (black) edges, limit 1.5 LSB (made by make typ)</text>\n"
 foreach point $points {
     lassign $point t e rising
     set colour [expr {$rising ? "blue" : "black"}]
@@ -79,13 +79,19 @@ set svg_path [file rootname $out].svg
 set channel [open $svg_path w]
 puts -nonewline $channel $svg
 close $channel
+# ImageMagick warns about fonts on stderr, so success is judged by the file it writes
+file delete $out
 if {[auto_execok magick] ne ""} {
-    exec magick $svg_path $out
+    exec -ignorestderr magick $svg_path $out
 } elseif {[auto_execok convert] ne ""} {
-    exec convert $svg_path $out
+    exec -ignorestderr convert $svg_path $out
 } else {
     puts stderr "plot_ramp: ImageMagick is needed to write $out"
     exit 1
 }
 file delete $svg_path
+if {![file exists $out] || [file size $out] == 0} {
+    puts stderr "plot_ramp: ImageMagick wrote no $out"
+    exit 1
+}
 puts "plot_ramp: wrote $out"
