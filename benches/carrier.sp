@@ -54,8 +54,14 @@ let half_supply = supply / 2
 set half = "$&half_supply"
 set top = "$&supply"
 meas tran first0 when v(xtop.xcore.tap0)=$half rise=2
+let first8 = 0
 meas tran first8 when v(xtop.xcore.xdll.tap8)=$half rise=2
 meas tran start find v(xtop.xcore.xdll.vctrl) at=0
+* stop at once when the line is too slow for the search window: the run has no preset
+if first8 < 1e-12
+  echo "preset search: tap 8 edge 1 not within the search window, run stopped"
+  quit 1
+end
 let error = first8 - first0 - $period
 set x0 = "$&start"
 set e0 = "$&error"

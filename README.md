@@ -14,7 +14,34 @@ dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> stee
 
 ## Results
 
-RESULTS_TABLE
+Figures from the signoff run of `.ci/run` on a clean clone of commit 9ba408f, with the jitter rows from `signoff sim` runs of benches/jitter.sp at typ and slow_cold (commit cc041f1). Every figure is from schematics with estimated wire loads. A dash marks a corner that the row does not run, and "void" a run that gave no figure.
+
+| row | limit | typ | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| ramp_count (samples) | 0 | 0 | - | - | met |
+| ramp_error (LSB) | 1.5 | 1.42 | - | - | met |
+| toggle_count (pairs) | 0 | 0 | void | 0 | pending |
+| toggle_error (LSB) | 1.5 | 0.67 | void | 0.97 | pending |
+| power (mW) | 2.5 | 2.45 | - | - | met |
+| inl (LSB) | 1.5 | 0.97 | void | 2.06 | pending |
+| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 2.32 | - | - | met |
+| heal (wrong levels) | 0 | 0 | void | 0 | pending |
+| lock (cycles) | 200 | 71 | 60 | 83 | met |
+| dll_stability (overshoot, %) | 20 | 8.67 | 10.75 | 5.19 | met |
+| jitter (ps rms, estimate) | 2 | 1.64 | 1.32 | - | met |
+| solver_reset (unknown outputs) | 0 | 0 | - | - | met |
+| static_offset (ps) | 3 | 3.58 | void | 2.82 | pending |
+| pulse_margin (ps) | at least 100 | 619 | void | 717 | pending |
+| hold_margin (ps) | at least 0 | 103 | void | 68 | pending |
+| latch_skew (ps) | 3 | 0.30 | 1.34 | 0.31 | met |
+| relock_pulse (cycles) | 200 | 0 | - | - | met |
+| relock_cycle (cycles) | 200 | 70 | - | - | met |
+
+The rows of the model, the solver's flow and the drawn cells have no bench yet. signoff/pending lists them with every row above that is not met, each with its reason. The slow_cold runs of carrier, inl and heal are void because their preset search starts too far from lock at that corner.
+
+The increment ramp at typ, from the ramp bench's own run of the same netlist (`signoff sim` with make typ's settings on commit 9ba408f), is plotted below: the toggle error of every edge against its target.
+
+![toggle errors of the increment ramp at typ](doc/ramp_typ.png)
 
 ## Use
 

@@ -26,4 +26,20 @@ The whole-circuit decks need help to find their operating point, because ngspice
 
 The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. Against reltol=1e-4 on the heal circuit at typ (41 ns after the preset), reltol=1e-3 moved no output edge by more than 0.6 ps (0.06 LSB) and took 337 s instead of 507 s. A 20 ps maximum step together with reltol=1e-3 moved an edge by 2.9 ps and was rejected. These were runs of a copy of the heal deck with a fixed filter voltage, made on this machine with other simulations beside them.
 
-CPU_TABLE
+## Run time
+
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9ba408f, on 8 cores with eight runs side by side and up to three other simulations beside them, so each run had somewhat less than one core. The jitter times are the CPU times of `signoff sim` runs of commit cc041f1.
+
+| bench | typ | slow_cold | fast_hot | mismatch samples |
+|---|---|---|---|---|
+| inl | 63 min | 68 min (void) | 67 min | 47 to 64 min each, 8 runs |
+| carrier | 38 min | 31 min (void) | 41 min | |
+| ramp | 40 min | | | |
+| heal | 16 min | 19 min (void) | 16 min | |
+| lock | 38 min | 40 min | 40 min | |
+| dll_step | 13 min | 12 min | 13 min | |
+| relock | 29 min | | | |
+| jitter | 5.7 min | 5.2 min | | |
+| latch_skew | 2 s | 2 s | 2 s | |
+
+The whole `.ci/run` took 146 minutes of wall time and 783 minutes of CPU time; its build and the project's tests took under a minute of it. The inl bench and its eight mismatch samples fill the eight workers for the first hour and are two thirds of the CPU time. Even without the other simulations, 783 CPU minutes on 8 cores leave the run near CI's limit of 120 minutes and over the plan's 100, which the pending list records. Since that run, carrier, ramp, inl and heal stop as soon as their preset search finds tap 8 outside its window, which removes about 90 CPU minutes of slow_cold runs that gave no figure.
