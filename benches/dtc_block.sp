@@ -6,29 +6,55 @@ dtc block: base delay, fine span, pulse width and history of one dtc
 vdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.1
 
-* taps from sources through 50 ohm with 40 ps edges, as a tap buffer drives them, until the dll
-* cell is in the tree. tap_hi is the next tap, 312.5 ps later. each tap also carries the second
-* standard tap input that its buffer drives, and its wire.
-vlo lo_src 0 pulse(0 {vdd} 1n 40p 40p 1.21n 2.5n)
-rlo lo_src tap_lo 50
-vhi hi_src 0 pulse(0 {vdd} 1.3125n 40p 40p 1.21n 2.5n)
-rhi hi_src tap_hi 50
-xlon lo_load tap_lo 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xlop lo_load tap_lo vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhin hi_load tap_hi 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhip hi_load tap_hi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwlo tap_lo 0 cparasitic c=5f
-xwhi tap_hi 0 cparasitic c=5f
+* the dll idles with its clock held low and its controller released, so that only its bias
+* circuit works: its dtc bias leg drives vn. vp comes from the loop filter's 2 kohm, set by a
+* search so that a copy of the line's stage delays a tap by 312.5 ps at the corner.
+ibias ibias 0 20u
+rbias ibias 0 10meg
+xdll 0 vdd ibias idle0 idle1 idle2 idle3 idle4 idle5 idle6 idle7 vn vp vdd 0 dll
+.param vpset = {0.52 + 1.6*(vdd - 1.2)}
+vvp vp_src 0 {vpset}
+rvp vp_src vp 2k
+.ic v(xdll.xsync1.s1)=0 v(xdll.xsync2.s1)=0
+.ic v(xdll.xdone.m1)={vdd} v(xdll.xdone.s1)=0
+.ic v(xdll.xarm.m1)=0 v(xdll.xarm.s1)={vdd}
+.ic v(xdll.xpfd8.s1)={vdd}
+.ic v(xdll.vctrl)={vpset} v(vp)={vpset}
 
-* vn and vp from a stand-in for the dll bias until the dll cell is in the tree: a diode pair fed
-* with the current at which a copy of the line's stage is 312.5 ps at each corner (slow_cold at
-* -40 C, fast_hot at 85 C), and 2 pF on each node for the line and the other dtcs
-bbias vdd vn i = temper < 0 ? 126u : (temper > 50 ? 86.5u : 90u)
-xbn vn vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xbm vp vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xbp vp vp vdd vdd sg13_lv_pmos w=6u l=0.35u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xcvn vn 0 cap_cmim w=36u l=36u
-xcvp vp vdd cap_cmim w=36u l=36u
+* the other three dtcs' gates on vn: two series dcdl starving devices and the pulse-width one
+xgn1a 0 vn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xgn1b 0 vn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xgn1w 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgn2a 0 vn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xgn2b 0 vn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xgn2w 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgn3a 0 vn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xgn3b 0 vn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xgn3w 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xwvn vn 0 cparasitic c=20f
+
+* line copy, biased as the line is
+xlinebias vp vnl vdd 0 dll_line_bias
+
+* line copy: four stages, each node loaded by a tap buffer and the next stage. taps 1 and 2
+* of the copy feed the dtc, each also driving a second standard tap input and its wire, and
+* set vp in the search.
+vline line_src 0 pulse(0 {vdd} 0.3n 50p 50p 1.2n 2.5n)
+rline line_src line_in 50
+xst0 line_in n0 vnl vp vdd 0 dll_stage
+xst1 n0 n1 vnl vp vdd 0 dll_stage
+xst2 n1 n2 vnl vp vdd 0 dll_stage
+xst3 n2 n3 vnl vp vdd 0 dll_stage
+xtb0 n0 tap0 vdd 0 dll_tapbuf
+xtb1 n1 tap_lo vdd 0 dll_tapbuf
+xtb2 n2 tap_hi vdd 0 dll_tapbuf
+xtl0a tap0 tl0a vdd 0 dll_inv
+xtl0b tap0 tl0b vdd 0 dll_inv
+xtl1 tap_lo tl1 vdd 0 dll_inv
+xtl2 tap_hi tl2 vdd 0 dll_inv
+xwtap0 tap0 0 cparasitic c=5f
+xwtap_lo tap_lo 0 cparasitic c=5f
+xwtap_hi tap_hi 0 cparasitic c=5f
 
 * code word through 1 kohm with 50 ps edges, changed 1.45 ns after tap_lo while the latch is closed
 * frame   0   1   2   3   4   5   6   7
@@ -54,14 +80,56 @@ rc7 s7 c7 1k
 
 xdtc tap_lo tap_hi c0 c1 c2 c3 c4 c5 c6 c7 vn vp setb rst vdd 0 dtc
 
-* the steering latch as the load, its other inputs idle and enabled from the start
+* the steering latch, driver and pa gate as the load, the latch's other inputs idle and
+* enabled from the start
 xlatch setb vdd vdd vdd rst 0 0 0 vdd q vdd 0 steer_latch
 xwsetb setb 0 cparasitic c=10f
 xwrst rst 0 cparasitic c=10f
+xdriver q out vdd 0 driver
+rpa out pa 20
+cpa pa 0 200f
 .ic v(q)=0 v(xlatch.qb)={vdd}
 
 .control
-save vdd tap_lo setb rst
+* vp search: tap_hi against tap_lo of the line copy, second edge, secant steps from the guess
+save tap_lo tap_hi vdd vp_src
+tran 2p 6n 0 5p
+meas tran supply find v(vdd) at=0.2n
+let half_supply = supply / 2
+set half_search = "$&half_supply"
+meas tran lead when v(tap_lo)=$half_search rise=2
+meas tran lag when v(tap_hi)=$half_search rise=2
+meas tran start find v(vp_src) at=0.2n
+let error = lag - lead - 312.5e-12
+set x0 = "$&start"
+set e0 = "$&error"
+let next = start - 0.02
+set x1 = "$&next"
+set steps = 0
+while $steps < 8
+  alterparam vpset = $x1
+  reset
+  tran 2p 6n 0 5p
+  meas tran lead when v(tap_lo)=$half_search rise=2
+  meas tran lag when v(tap_hi)=$half_search rise=2
+  let error = lag - lead - 312.5e-12
+  if abs(error) < 0.05e-12
+    break
+  end
+  let next = $x1 - error * ($x1 - $x0) / (error - $e0)
+  set x0 = $x1
+  set e0 = "$&error"
+  set x1 = "$&next"
+  let count = $steps + 1
+  set steps = "$&count"
+end
+let stage_error_ps = error * 1e12
+echo "stage_error_ps = $&stage_error_ps"
+echo "vp_v = $x1"
+alterparam vpset = $x1
+reset
+
+save vdd tap_lo setb rst pa
 tran 1p 21n 0 5p
 
 meas tran vdd_level find v(vdd) at=1n
@@ -126,6 +194,13 @@ let pulse_min_ps = vecmin(width)
 let pulse_max_ps = vecmax(width)
 let history_ps = set31_after_63 - set31
 let skew_ps = rst0 - set0
+
+* whole pulse path, tap to pa gate at code 0: falling edge (reset) against rising edge (set)
+meas tran pa_rise when v(pa)=$&half rise=1
+meas tran pa_fall when v(pa)=$&half fall=1
+let path_rise_ps = (pa_rise - t0)*1e12
+let path_fall_ps = (pa_fall - t1)*1e12
+let path_skew_ps = path_fall_ps - path_rise_ps
 let disabled_pulses = (setb_low lt half) + (rst_high gt half)
 
 * every pulse must start in its own frame, within 1.5 ns of its tap
@@ -148,6 +223,9 @@ echo "pulse_min_ps = $&pulse_min_ps"
 echo "pulse_max_ps = $&pulse_max_ps"
 echo "history_ps = $&history_ps"
 echo "skew_ps = $&skew_ps"
+echo "path_rise_ps = $&path_rise_ps"
+echo "path_fall_ps = $&path_fall_ps"
+echo "path_skew_ps = $&path_skew_ps"
 echo "disabled_pulses = $&disabled_pulses"
 echo "misplaced_pulses = $&misplaced_pulses"
 rusage totalcputime

@@ -1,14 +1,3 @@
-.subckt dll clk_ref en ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vn vp vdd vss
-
-* preset start for benches that begin near lock: set with .ic (vdd = the supply)
-*   xsync1.s1 = 0, xsync2.s1 = 0     en already synchronised high
-*   xdone.m1 = vdd, xdone.s1 = 0     preset count done, line gate open
-*   xarm.m1 = 0, xarm.s1 = vdd       tap 0 flip-flop not yet armed
-*   xpfd8.s1 = vdd                   tap 8 flip-flop reset
-*   vctrl and the vp port            preset voltage
-* with clk_ref low at the start, so that the line is empty. Leave dump, vbn, vnl and vn to
-* the operating point: the dump servo must start from its own equilibrium.
-
 .subckt dll_inv in out vdd vss
 xmn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmp out in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -118,6 +107,33 @@ x1 in mid vdd vss dll_inv
 xmn out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends dll_tapbuf
+
+
+* line bias: nmos diode fed by a quarter-size replica of the starving pmos; its current
+* keeps the vnl pole near 2 ns with the line's twenty starving gates
+.subckt dll_line_bias vp vnl vdd vss
+xmrep vnl vp vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmnd vnl vnl vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+.ends dll_line_bias
+
+* dtc bias: a copy of the line bias with its own decoupling
+.subckt dll_dtc_bias vp vn vdd vss
+xmrepd vn vp vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmndd vn vn vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
+xmcvn vss vn vss vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=52.6u pd=42.2u
+.ends dll_dtc_bias
+
+.subckt dll clk_ref en ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vn vp vdd vss
+
+* preset start for benches that begin near lock: set with .ic (vdd = the supply)
+*   xsync1.s1 = 0, xsync2.s1 = 0     en already synchronised high
+*   xdone.m1 = vdd, xdone.s1 = 0     preset count done, line gate open
+*   xarm.m1 = 0, xarm.s1 = vdd       tap 0 flip-flop not yet armed
+*   xpfd8.s1 = vdd                   tap 8 flip-flop reset
+*   vctrl and the vp port            preset voltage
+* with clk_ref low at the start, so that the line is empty. Leave dump, vbn, vnl and vn to
+* the operating point: the dump servo must start from its own equilibrium.
+
 
 * input buffer and line gate
 xmi1n ck1 clk_ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -255,15 +271,10 @@ xmcvp vdd vp vdd vdd sg13_lv_pmos w=72u l=1u ng=8 as=16.38p ad=13.68p ps=93.64u 
 xmpre1 vctrl relb vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpre2 vp relb vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* line bias vnl: nmos diode fed by a quarter-size replica of the starving pmos; its
-* current keeps the vnl pole near 2 ns with the line's twenty starving gates
-xmrep vnl vp vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xmnd vnl vnl vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
-* dtc bias vn: a copy of the replica and diode, kept apart from vnl because each dcdl
-* firing lifts vn by several millivolts
-xmrepd vn vp vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-xmndd vn vn vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xmcvn vss vn vss vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=52.6u pd=42.2u
+* line bias vnl and the dtcs' bias vn, kept apart because each dcdl firing lifts vn by
+* several millivolts
+xlinebias vp vnl vdd vss dll_line_bias
+xdtcbias vp vn vdd vss dll_dtc_bias
 
 .ends dll
 
