@@ -3,8 +3,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 MODELS := signoff/aria_quartet.toml
 CORNERS := typ slow_cold fast_hot
 BENCHES := carrier inl heal lock dll_step jitter dtc_block latch_skew
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-.PHONY: all cosim test typ corners check clean
+.PHONY: all cosim test typ corners layout layout_plot check clean
 
 all: cosim
 
@@ -38,7 +40,20 @@ corners: cosim
 	  done; \
 	done
 
-check: test
+# magic reads its script from stdin after a tcl error, so /dev/null ends it and the
+# missing gds fails the target
+layout:
+	rm -f build/layout/steer_latch.gds
+	$(MAGIC) layout/steer_latch.tcl < /dev/null
+	test -s build/layout/steer_latch.gds
+
+# generates doc/steer_latch_layout.png from the built gds
+layout_plot: layout
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
+	  view.load_layout('build/layout/steer_latch.gds'); view.load_layer_props('$(KIT_LAYERS)'); \
+	  view.max_hier(); view.zoom_fit(); view.save_image('doc/steer_latch_layout.png', 960, 520)"
+
+check: test layout
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
