@@ -2,7 +2,7 @@
 
 ## Seen
 
-The first drawn steering latch passed DRC and LVS, but bench steer_latch_skew on its extracted netlist gave a skew of 5.24 ps at slow_cold against a limit of 3 ps, with the rising edge at the PA gate 5 ps later than the falling one. At typ and fast_hot the skew was 0.12 and 0.80 ps. The extraction put 5.8 fF between head and q, and 5.5 fF between q and vss.
+The first drawn steering latch passed DRC and LVS, but bench steer_latch_skew on its extracted netlist gave a skew of 5.24 ps at slow_cold against a limit of 3 ps, with the rising edge at the PA gate 5 ps later than the falling one. At typ and fast_hot the skew was 0.80 and 0.12 ps. The extraction put 5.8 fF between head and q, and 5.5 fF between q and vss.
 
 ## Cause
 

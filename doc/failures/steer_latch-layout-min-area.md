@@ -2,7 +2,7 @@
 
 ## Seen
 
-The kit's KLayout deck reported M1.d (metal1 area at least 0.09 um2) on six source and drain contacts of the keeper devices. After the set pull-ups lost their metal2 strips, it reported M2.d (metal2 area at least 0.144 um2) on the eight landing pads of the via stacks from their source strips to the head bus. Magic's own rules did not flag either.
+The kit's KLayout deck reported M1.d (metal1 area at least 0.09 um2) on six source and drain contacts of the keeper devices. After the set pull-ups lost their metal2 strips, it reported M2.d (metal2 area at least 0.144 um2) on the eight landing pads of the via stacks from their source strips to the head bus.
 
 ## Cause
 
