@@ -80,4 +80,5 @@ let en_low[1] = cleared
 let out_en_low_v = vecmax(en_low)
 
 print rise_delay_ps fall_delay_ps skew_ps input_spread_ps out_en_low_v
+rusage totalcputime
 .endc
