@@ -39,6 +39,25 @@ Figures from the signoff run of `.ci/run` on a clean clone of commit 9ba408f, wi
 
 The rows of the model, the solver's flow and the drawn cells have no bench yet. signoff/pending lists them with every row above that is not met, each with its reason. The slow_cold runs of carrier, inl and heal are void because their preset search starts too far from lock at that corner.
 
+### Drawn steering latch
+
+The steering latch is drawn with the PDK's Magic device generators (signoff/steer_latch.toml). The four set pull-ups sit over the four reset pull-downs in identical columns at one pitch, each column joining its two drains to q through one metal2 strap. The header, the clear device, the enable inverter and the keeper are placed to their left. Its row is the skew of the drawn latch with the schematic driver into the PA gate, from the `signoff run` of signoff/steer_latch.toml on commit 29f0879.
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| steer_latch_skew, rise against fall into the PA gate (ps, limit 3) | 0.22 | 2.65 | 0.31 |
+| rise delay, set pulse to PA gate (ps) | 202.3 | 307.0 | 147.5 |
+| fall delay, reset pulse to PA gate (ps) | 202.5 | 304.4 | 147.8 |
+
+| figure | value |
+|---|---|
+| area (bounding box) | 302.4 um2 (24.0 by 12.6 um) |
+| wiring capacitance, all nets | 52.3 fF |
+| wiring capacitance on q | 10.8 fF, of which 3.1 fF to head |
+| DRC (KLayout deck of the PDK), LVS | clean, 16 extracted devices and 12 ports match |
+
+![steering latch layout](doc/steer_latch_layout.png)
+
 The increment ramp at typ, from the ramp bench's own run of the same netlist (`signoff sim` with make typ's settings on commit 9ba408f), is plotted below: the toggle error of every edge against its target.
 
 ![toggle errors of the increment ramp at typ](doc/ramp_typ.png)
@@ -50,11 +69,11 @@ The increment ramp at typ, from the ramp bench's own run of the same netlist (`s
 
 make check is the test command, which CI runs. It builds the solver's co-simulation library, runs the project's own tests and then `signoff run` on each configuration in signoff/. make typ runs the increment ramp on the whole front end at typical and plots its toggle errors into doc/ramp_typ.png.
 
-`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make model, make mc, make aclr and make layout are not written yet; signoff/pending lists them.
+`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make layout draws the steering latch in batch Magic into build/layout/steer_latch.gds, and make check runs it before signoff. make layout_plot redraws doc/steer_latch_layout.png from that GDS. make model, make mc and make aclr are not written yet, and the DTC is not drawn yet; signoff/pending lists them.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of rows, cells and faults that are not met or not built yet, each with its reason.
 
-The other tools are ngspice 45 with the IHP SG13G2 PDK, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Tcl 8.6 and, for the plot of make typ, ImageMagick.
+The other tools are ngspice 45 with the IHP SG13G2 PDK, Verilator (through ngspice's vlnggen and d_cosim), Icarus Verilog, Tcl 8.6, Magic with the PDK's technology files for make layout and, for the plots, ImageMagick and KLayout's Python module ($PYTHON_EXE).
 
 ## Layout of the project
 

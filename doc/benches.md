@@ -12,6 +12,7 @@ Every bench is a plain ngspice deck run by `signoff`, which supplies the models,
 | dll_step | as lock, preset near lock | preset search, then 137 ns | overshoot_pct, preset_error_ps |
 | relock | as dll_step, en low for 0.1 ns and for one cycle | preset search, then 360 ns | cycles_pulse, cycles_cycle, preset_error_ps |
 | latch_skew | steering latch and driver, PA load | 13.5 ns | skew_ps and delays |
+| steer_latch_skew | drawn steering latch, extracted, with the schematic driver and PA load (signoff/steer_latch.toml) | 13.5 ns | skew_ps and delays |
 | jitter | each stage of the path to the PA gate | .noise at each switching point | rms_ps and its contributions |
 
 ## Preset start
@@ -28,7 +29,7 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9ba408f, on 8 cores with eight runs side by side and up to three other simulations beside them, so each run had somewhat less than one core. The jitter times are the CPU times of `signoff sim` runs of commit cc041f1.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9ba408f, on 8 cores with eight runs side by side and up to three other simulations beside them, so each run had somewhat less than one core. The jitter times are the CPU times of `signoff sim` runs of commit cc041f1, and the steer_latch_skew times are the elapsed times that ngspice printed in the signoff run of signoff/steer_latch.toml on commit 29f0879.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
@@ -41,5 +42,6 @@ The times below are the elapsed times that ngspice printed for each run of the s
 | relock | 29 min | | | |
 | jitter | 5.7 min | 5.2 min | | |
 | latch_skew | 2 s | 2 s | 2 s | |
+| steer_latch_skew | 2.6 s | 2.5 s | 2.8 s | |
 
 The whole `.ci/run` took 146 minutes of wall time and 783 minutes of CPU time; its build and the project's tests took under a minute of it. The inl bench and its eight mismatch samples fill the eight workers for the first hour and are two thirds of the CPU time. Even without the other simulations, 783 CPU minutes on 8 cores leave the run near CI's limit of 120 minutes and over the plan's 100, which the pending list records. Since that run, carrier, ramp, inl and heal stop as soon as their preset search finds tap 8 outside its window, which removes about 90 CPU minutes of slow_cold runs that gave no figure.
