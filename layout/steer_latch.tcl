@@ -1,4 +1,6 @@
 drc off
+
+# a fixed seed keeps the generated cell names from run to run
 random seed 7
 load steer_latch
 units microns
@@ -48,6 +50,8 @@ proc place {def name x y} {
 }
 
 # devices
+# the set pull-ups carry no metal2 on their strips, so q stays out from under the
+# head bus, whose coupling to q slows the rising edge
 set header [device sg13_lv_pmos {w 5 l 0.13 nf 16 conn_gates 1 topc 0 botc 1 doports 0}]
 set set_up [device sg13_lv_pmos {w 2.3 l 0.13 nf 2 conn_gates 1 topc 1 botc 0 viasrc 0 viadrn 0 doports 0}]
 set reset_down [device sg13_lv_nmos {w 1.35 l 0.13 nf 2 conn_gates 1 topc 0 botc 1 doports 0}]
@@ -171,7 +175,7 @@ rect metal2 [expr {$x_header - 0.2}] 5.0 [expr {$x_header + 0.2}] 5.85
 via via1 [expr {$x_clear - 0.6}] 3.6
 rect metal2 [expr {$x_clear - 0.75}] 3.6 [expr {$x_clear - 0.45}] 5.3
 
-# head from the header to the set devices
+# header strips to head and vdd, head to the set pull-ups
 rect metal3 [expr {$x_header - 4.3}] 6.85 [expr {[lindex $x_pairs end] + 0.8}] 7.35
 for {set k 0} {$k <= 16} {incr k} {
     set x [expr {$x_header - 4.08 + 0.51 * $k}]
