@@ -3,7 +3,9 @@ aria-quartet carrier: 8 samples at 2 pi, a short ramp and 10 samples at 3.5 pi, 
 .include cells/aria_quartet.sp
 .include benches/solver_cosim.inc
 .model solver_dphi_source d_source(input_file="$ROOT/tests/cases/carrier_dphi.txt")
-.option method=gear reltol=1e-3
+* gmin stepping fails on this deck. source stepping finds the operating point at every corner
+* with klu, also after the search's resets, where sparse 1.3 failed at slow_cold.
+.option method=gear reltol=1e-3 gminsteps=0 klu
 
 * supply, clock through 50 ohm with 50 ps edges, bias sink, enable and solver reset
 vdd vdd 0 {vdd}
@@ -13,7 +15,10 @@ ibias ibias 0 20u
 rbias ibias 0 10meg
 ven en_source 0 {vdd}
 ren en_source en 1k
-vrst rst_source 0 pwl(0 0 2.225n 0 2.275n {vdd})
+* the solver stays in reset through the preset search, so that each search run starts
+* with the code bridges low; a bridge held at the supply stops source stepping at slow_cold
+.param solver_release = 100n
+vrst rst_source 0 pwl(0 0 {solver_release - 0.025n} 0 {solver_release + 0.025n} {vdd})
 rrst rst_source solver_rst_n 1k
 
 xtop clk_ref en ibias code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15 code16 code17 code18 code19 code20 code21 code22 code23 code24 code25 code26 code27 code28 code29 code30 code31 out vdd 0 aria_quartet
@@ -23,24 +28,24 @@ rpa out pa 20
 cpa pa 0 200f
 
 * preset start: controller released, tap 0 flip-flop not armed, line empty, filter at vpreset
-.param vpreset = {vdd - 0.7}
+.param vpreset = {0.52 + 1.6*(vdd - 1.2)}
 .ic v(xtop.xcore.xdll.xsync1.s1)=0 v(xtop.xcore.xdll.xsync2.s1)=0
-.ic v(xtop.xcore.xdll.xdone.m1)={vdd} v(xtop.xcore.xdll.xdone.s1)=0
-.ic v(xtop.xcore.xdll.xarm.m1)=0 v(xtop.xcore.xdll.xarm.s1)={vdd}
-.ic v(xtop.xcore.xdll.xpfd8.s1)={vdd}
+.ic v(xtop.xcore.xdll.xdone.m2)=0 v(xtop.xcore.xdll.xdone.s1)=0
+.ic v(xtop.xcore.xdll.xarm.m1)=0 v(xtop.xcore.xdll.arm)=0
+.ic v(xtop.xcore.xdll.dn)=0
 .ic v(xtop.xcore.xdll.vctrl)={vpreset}
 .ic v(xtop.xcore.vp)={vpreset}
-.ic v(xtop.xcore.q)=0 v(xtop.xcore.xlatch.qb)={vdd}
+.ic v(xtop.xcore.q)=0
 * code register outputs start low; without it the operating point leaves the slave latches
 * unresolved and falls back to a transient start that drops every .ic
-.ic v(xtop.xregister.xff0.slave)={vdd} v(xtop.xregister.xff1.slave)={vdd} v(xtop.xregister.xff2.slave)={vdd} v(xtop.xregister.xff3.slave)={vdd}
-.ic v(xtop.xregister.xff4.slave)={vdd} v(xtop.xregister.xff5.slave)={vdd} v(xtop.xregister.xff6.slave)={vdd} v(xtop.xregister.xff7.slave)={vdd}
-.ic v(xtop.xregister.xff8.slave)={vdd} v(xtop.xregister.xff9.slave)={vdd} v(xtop.xregister.xff10.slave)={vdd} v(xtop.xregister.xff11.slave)={vdd}
-.ic v(xtop.xregister.xff12.slave)={vdd} v(xtop.xregister.xff13.slave)={vdd} v(xtop.xregister.xff14.slave)={vdd} v(xtop.xregister.xff15.slave)={vdd}
-.ic v(xtop.xregister.xff16.slave)={vdd} v(xtop.xregister.xff17.slave)={vdd} v(xtop.xregister.xff18.slave)={vdd} v(xtop.xregister.xff19.slave)={vdd}
-.ic v(xtop.xregister.xff20.slave)={vdd} v(xtop.xregister.xff21.slave)={vdd} v(xtop.xregister.xff22.slave)={vdd} v(xtop.xregister.xff23.slave)={vdd}
-.ic v(xtop.xregister.xff24.slave)={vdd} v(xtop.xregister.xff25.slave)={vdd} v(xtop.xregister.xff26.slave)={vdd} v(xtop.xregister.xff27.slave)={vdd}
-.ic v(xtop.xregister.xff28.slave)={vdd} v(xtop.xregister.xff29.slave)={vdd} v(xtop.xregister.xff30.slave)={vdd} v(xtop.xregister.xff31.slave)={vdd}
+.ic v(xtop.w0)=0 v(xtop.w1)=0 v(xtop.w2)=0 v(xtop.w3)=0
+.ic v(xtop.w4)=0 v(xtop.w5)=0 v(xtop.w6)=0 v(xtop.w7)=0
+.ic v(xtop.w8)=0 v(xtop.w9)=0 v(xtop.w10)=0 v(xtop.w11)=0
+.ic v(xtop.w12)=0 v(xtop.w13)=0 v(xtop.w14)=0 v(xtop.w15)=0
+.ic v(xtop.w16)=0 v(xtop.w17)=0 v(xtop.w18)=0 v(xtop.w19)=0
+.ic v(xtop.w20)=0 v(xtop.w21)=0 v(xtop.w22)=0 v(xtop.w23)=0
+.ic v(xtop.w24)=0 v(xtop.w25)=0 v(xtop.w26)=0 v(xtop.w27)=0
+.ic v(xtop.w28)=0 v(xtop.w29)=0 v(xtop.w30)=0 v(xtop.w31)=0
 
 .control
 * line-delay search for vpreset: tap 8 edge 1 minus tap 0 edge 1 against the period,
@@ -65,7 +70,7 @@ end
 let error = first8 - first0 - $period
 set x0 = "$&start"
 set e0 = "$&error"
-let next = start + 0.03
+let next = start + 0.01
 set x1 = "$&next"
 set steps = 0
 while $steps < 6
@@ -75,7 +80,8 @@ while $steps < 6
   meas tran first0 when v(xtop.xcore.tap0)=$half rise=2
   meas tran first8 when v(xtop.xcore.xdll.tap8)=$half rise=2
   let error = first8 - first0 - $period
-  if abs(error) < 1e-12
+  echo "search step $steps vpreset $x1 error $&error"
+  if abs(error) < 0.2e-12
     break
   end
   let next = $x1 - error * ($x1 - $x0) / (error - $e0)
@@ -92,6 +98,7 @@ while $steps < 6
   set steps = "$&count"
 end
 alterparam vpreset = $x1
+alterparam solver_release = 2.25n
 reset
 * end of the search
 

@@ -16,9 +16,9 @@ xdll 0 vdd ibias idle0 idle1 idle2 idle3 idle4 idle5 idle6 idle7 vn vp vdd 0 dll
 vvp vp_src 0 {vpset}
 rvp vp_src vp 2k
 .ic v(xdll.xsync1.s1)=0 v(xdll.xsync2.s1)=0
-.ic v(xdll.xdone.m1)={vdd} v(xdll.xdone.s1)=0
-.ic v(xdll.xarm.m1)=0 v(xdll.xarm.s1)={vdd}
-.ic v(xdll.xpfd8.s1)={vdd}
+.ic v(xdll.xdone.m2)=0 v(xdll.xdone.s1)=0
+.ic v(xdll.xarm.m1)=0 v(xdll.arm)=0
+.ic v(xdll.dn)=0
 .ic v(xdll.vctrl)={vpset} v(vp)={vpset}
 
 * the other three dtcs' gates on vn: two series dcdl starving devices and the pulse-width one
@@ -88,7 +88,7 @@ xwrst rst 0 cparasitic c=10f
 xdriver q out vdd 0 driver
 rpa out pa 20
 cpa pa 0 200f
-.ic v(q)=0 v(xlatch.qb)={vdd}
+.ic v(q)=0
 
 .control
 * vp search: tap_hi against tap_lo of the line copy, second edge, secant steps from the guess

@@ -1,8 +1,9 @@
 aria-quartet inl: every fine code on taps 3 and 4 with both levels, every tap at code 0, code 31 after 63
 
 .include cells/aria_quartet.sp
-* gmin stepping fails on this deck after minutes; source stepping finds the operating point
-.option method=gear reltol=1e-3 gminsteps=0
+* gmin stepping fails on this deck. source stepping finds the operating point at every corner
+* with klu, also after the search's resets, where sparse 1.3 failed at slow_cold.
+.option method=gear reltol=1e-3 gminsteps=0 klu
 
 * supply, clock through 50 ohm with 50 ps edges, bias sink, enable
 vdd vdd 0 {vdd}
@@ -96,14 +97,14 @@ rpa out pa 20
 cpa pa 0 200f
 
 * preset start: controller released, tap 0 flip-flop not armed, line empty, filter at vpreset
-.param vpreset = {vdd - 0.7}
+.param vpreset = {0.52 + 1.6*(vdd - 1.2)}
 .ic v(xcore.xdll.xsync1.s1)=0 v(xcore.xdll.xsync2.s1)=0
-.ic v(xcore.xdll.xdone.m1)={vdd} v(xcore.xdll.xdone.s1)=0
-.ic v(xcore.xdll.xarm.m1)=0 v(xcore.xdll.xarm.s1)={vdd}
-.ic v(xcore.xdll.xpfd8.s1)={vdd}
+.ic v(xcore.xdll.xdone.m2)=0 v(xcore.xdll.xdone.s1)=0
+.ic v(xcore.xdll.xarm.m1)=0 v(xcore.xdll.arm)=0
+.ic v(xcore.xdll.dn)=0
 .ic v(xcore.xdll.vctrl)={vpreset}
 .ic v(xcore.vp)={vpreset}
-.ic v(xcore.q)=0 v(xcore.xlatch.qb)={vdd}
+.ic v(xcore.q)=0
 
 .control
 * line-delay search for vpreset: tap 8 edge 1 minus tap 0 edge 1 against the period,
@@ -128,7 +129,7 @@ end
 let error = first8 - first0 - $period
 set x0 = "$&start"
 set e0 = "$&error"
-let next = start + 0.03
+let next = start + 0.01
 set x1 = "$&next"
 set steps = 0
 while $steps < 6
@@ -138,7 +139,8 @@ while $steps < 6
   meas tran first0 when v(xcore.tap0)=$half rise=2
   meas tran first8 when v(xcore.xdll.tap8)=$half rise=2
   let error = first8 - first0 - $period
-  if abs(error) < 1e-12
+  echo "search step $steps vpreset $x1 error $&error"
+  if abs(error) < 0.2e-12
     break
   end
   let next = $x1 - error * ($x1 - $x0) / (error - $e0)

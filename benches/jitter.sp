@@ -107,11 +107,11 @@ cpa pa 0 200f
 * preset start: controller released, tap 0 flip-flop not yet armed, tap 8 flip-flop reset,
 * line empty, filter at vpreset, q high for the reset edge
 .ic v(xdll.xsync1.s1)=0 v(xdll.xsync2.s1)=0
-.ic v(xdll.xdone.m1)={vdd} v(xdll.xdone.s1)=0
-.ic v(xdll.xarm.m1)=0 v(xdll.xarm.s1)={vdd}
-.ic v(xdll.xpfd8.s1)={vdd}
+.ic v(xdll.xdone.m2)=0 v(xdll.xdone.s1)=0
+.ic v(xdll.xarm.m1)=0 v(xdll.arm)=0
+.ic v(xdll.dn)=0
 .ic v(xdll.vctrl)={vpreset} v(vp)={vpreset}
-.ic v(q)={vdd} v(xlatch.qb)=0
+.ic v(xlatch.qb)=0
 
 * vp held at vpreset, where the loop holds it at lock. The hold is noiseless because it stands
 * in for the loop, and its time constant of 2 us leaves the runs alone.

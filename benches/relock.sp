@@ -65,9 +65,9 @@ xgn3w 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * reset, line empty (clk_ref low), filter at vpreset
 .param vpreset = {0.52 + 1.6*(vdd - 1.2)}
 .ic v(xdll.xsync1.s1)=0 v(xdll.xsync2.s1)=0
-.ic v(xdll.xdone.m1)={vdd} v(xdll.xdone.s1)=0
-.ic v(xdll.xarm.m1)=0 v(xdll.xarm.s1)={vdd}
-.ic v(xdll.xpfd8.s1)={vdd}
+.ic v(xdll.xdone.m2)=0 v(xdll.xdone.s1)=0
+.ic v(xdll.xarm.m1)=0 v(xdll.arm)=0
+.ic v(xdll.dn)=0
 .ic v(xdll.vctrl)={vpreset} v(vp)={vpreset}
 
 .control

@@ -125,15 +125,15 @@ xmcvn vss vn vss vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=52.6u pd=42
 
 .subckt dll clk_ref en ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vn vp vdd vss
 
-* preset start for benches that begin near lock: set with .ic (vdd = the supply)
+* preset start for benches that begin near lock, set with .ic on nodes that are low in that
+* state, because a node held at the supply stops source stepping at slow_cold
 *   xsync1.s1 = 0, xsync2.s1 = 0     en already synchronised high
-*   xdone.m1 = vdd, xdone.s1 = 0     preset count done, line gate open
-*   xarm.m1 = 0, xarm.s1 = vdd       tap 0 flip-flop not yet armed
-*   xpfd8.s1 = vdd                   tap 8 flip-flop reset
+*   xdone.m2 = 0, xdone.s1 = 0       preset count done, line gate open
+*   xarm.m1 = 0, arm = 0             tap 0 flip-flop not yet armed
+*   dn = 0                           tap 8 flip-flop reset
 *   vctrl and the vp port            preset voltage
 * with clk_ref low at the start, so that the line is empty. Leave dump, vbn, vnl and vn to
 * the operating point: the dump servo must start from its own equilibrium.
-
 
 * input buffer and line gate
 xmi1n ck1 clk_ref vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -38,6 +38,8 @@ for {set s 0} {$s < 24} {incr s} {
 }
 write_vectors tests/cases/ramp_dphi.txt $ramp "increment ramped from 1.5 pi to 3.5 pi over 24 samples"
 
-# 8 samples at 2 pi, a short ramp, 10 samples at 3.5 pi
-set carrier [concat [lrepeat 8 4096] {5120 6144 6656} [lrepeat 10 7168]]
-write_vectors tests/cases/carrier_dphi.txt $carrier "8 samples at 2 pi, 3 ramp samples, 10 samples at 3.5 pi"
+# 8 samples at 2 pi, a short ramp, 10 samples near 3.5 pi. Samples 13 to 15 are lower, so
+# that dtc0 fires fine code 0, then code 63 and then code 32 in the next three words, a full
+# fine step on the dtc whose word comes last before its timed edge.
+set carrier [concat [lrepeat 8 4096] {5120 6144 6656 7168 7168 6655 6489 6924} [lrepeat 5 7168]]
+write_vectors tests/cases/carrier_dphi.txt $carrier "8 samples at 2 pi, 3 ramp samples, 10 samples near 3.5 pi with a dtc0 fine step"

@@ -213,6 +213,16 @@ switch -- $bench {
             }
             figure hold_margin_ps [expr {[measure::race_margin $tap6 $closes $changes $period] * 1e12}]
 
+            # dtc0 word, captured on tap 4, to the closing of its code latch
+            set closes0 [measure::crossings $t [measure::column $table open0] $level fall]
+            set changes0 {}
+            for {set b 0} {$b < 8} {incr b} {
+                foreach direction {rise fall} {
+                    lappend changes0 {*}[measure::crossings $t [measure::column $table w$b] $level $direction]
+                }
+            }
+            figure setup_margin_ps [expr {[measure::least_lead $changes0 $closes0] * 1e12}]
+
             # latest pulse end to its dtc's latch reopening
             set least ""
             foreach i {0 1 2 3} {

@@ -2,12 +2,12 @@
 
 ## Seen
 
-In the signoff run of commit 9ba408f, the slow_cold runs of carrier, inl and heal gave no figures. At the search's first guess (vpreset = vdd - 0.7 V, 0.38 V at 1.08 V) tap 0 edge 1 came at 4.43 ns and tap 8 edge 1 did not come before the 7.5 ns end of the search window, so the line delay was over 3.07 ns. Every later step of the secant search then failed in the same way, and signoff voided the runs.
+In the signoff run of commit 9ba408f, the slow_cold runs of carrier, inl and heal gave no figures. At the search's first guess (vpreset = vdd - 0.7 V, 0.38 V at 1.08 V) tap 0 edge 1 came at 4.43 ns and tap 8 edge 1 did not come before the 7.5 ns end of the search window, so the line delay was over 3.07 ns. Every later step of the secant search failed in the same way, and signoff voided the runs. A step-down of the guess by 0.1 V lost the operating point at 0.28 V.
 
 ## Cause
 
-The first guess is fixed against the supply, while the vp that locks the line at slow_cold is lower than at typ by more than the search window allows. dll_step and relock are not affected, because their guess (vdd - 0.752 V) leaves the slow_cold line at 2.61 ns.
+The operating point never converged at slow_cold. Source stepping failed, and ngspice fell back to a transient operating point, which drops every .ic. vp then started at 0.507 V instead of the preset, which is why the line was so slow, and the start-up controller's latches were left to chance. The preset .ic held several latch nodes at the supply. While source stepping scales the supply down, those nodes sit above it, and at ss and -40 C that stopped the stepping. The carrier and ramp decks used gmin stepping, which failed at slow_cold in the same way.
 
 ## Fix
 
-Not fixed yet. A step-down of 0.1 V while tap 8 stays out of the window was tried on inl at slow_cold, and at vpreset = 0.28 V the operating point failed in source stepping and in the transient start, so it was withdrawn. The decks now stop with exit code 1 as soon as the first search step finds tap 8 outside its window, so a run without a preset no longer spends an hour on a transient that gives no figure. The rows concerned stand in the pending list with their typ and fast_hot figures.
+Each latch of the preset state is now set by .ic on the node that is low in that state (xdone.m2, arm, dn, the steering latch's q and the code register's outputs), so no node is held above a scaled supply. Every whole-circuit deck skips gmin stepping (gminsteps=0). On inl at slow_cold, source stepping then completed with vp at the preset (0.30 V in a test deck that stopped after the operating point), and it completed at typ and fast_hot too. The first guess is now the DLL benches' 0.52 + 1.6 (vdd - 1.2) V, the second point is 10 mV away, and the search stops once the line delay is within 0.2 ps of the period. In search-only copies of the decks run with `signoff sim`, inl and heal converged at slow_cold in three steps to 0.3174 V, and inl at typ in three steps to 0.5176 V.
