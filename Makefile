@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 MODELS := signoff/aria_quartet.toml
 CORNERS := typ slow_cold fast_hot
-BENCHES := carrier inl heal lock dll_step jitter dtc_block latch_skew
+BENCHES := carrier inl heal lock dll_step jitter dtc_block bias_kick latch_skew
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 

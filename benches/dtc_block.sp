@@ -201,6 +201,7 @@ meas tran pa_fall when v(pa)=$&half fall=1
 let path_rise_ps = (pa_rise - t0)*1e12
 let path_fall_ps = (pa_fall - t1)*1e12
 let path_skew_ps = path_fall_ps - path_rise_ps
+let change_error_ps = span_after_change_ps - span_ps
 let disabled_pulses = (setb_low lt half) + (rst_high gt half)
 
 * every pulse must start in its own frame, within 1.5 ns of its tap
@@ -226,6 +227,7 @@ echo "skew_ps = $&skew_ps"
 echo "path_rise_ps = $&path_rise_ps"
 echo "path_fall_ps = $&path_fall_ps"
 echo "path_skew_ps = $&path_skew_ps"
+echo "change_error_ps = $&change_error_ps"
 echo "disabled_pulses = $&disabled_pulses"
 echo "misplaced_pulses = $&misplaced_pulses"
 rusage totalcputime

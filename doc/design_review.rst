@@ -91,3 +91,151 @@ without easing a limit, and each is covered by a bench or run.
        so the latest pulse ends 240 ps before the latch reopens.
      - carrier at every corner prints the margin from the latest pulse end
        to the latch reopening (row pulse_margin, at least 100 ps)
+
+Review of the first blocks
+--------------------------
+
+The first landed blocks were reviewed by reading the netlists and running
+the two block benches at the three corners, with the DTC biased by a
+stand-in for the DLL. Each finding is now covered by a row of the
+project's own configuration, run in CI at every corner, or by a run named
+here. Rows that are not met stand in the pending list with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R9
+     - The reset path of the DTC has one inversion more than the set path,
+       made up by a load on setb that matches at typ only. Rising and
+       falling output edges were about 11 ps apart at slow_cold.
+     - serious
+     - A pulse path whose rising and falling output edges pass the same
+       kinds of transitions, so that no trimming load is needed.
+     - dtc_block from the tap to the PA gate at every corner (row
+       pulse_path_skew, at most 3 ps); sf and fs in the crossed corners
+   * - R10
+     - The fine span does not track the tap. It was 275.5 ps at slow_cold
+       against 302.7 ps, a sawtooth of about 1.4 LSB at every tap boundary.
+     - serious
+     - The DCDL times its edges as the line's stages do, with like
+       starving devices, loads and switching thresholds.
+     - dtc_block on the DLL's own bias at every corner (row fine_span,
+       302.7 ps within 3 %); sf and fs in the crossed corners
+   * - R11
+     - The first firing after a code change differs from a repeated code
+       by up to 4.3 ps, a systematic error on nearly every frame of a
+       modulated carrier.
+     - serious
+     - The DCDL node returns through an unstarved device, and the bias
+       recovers within the frame.
+     - dtc_block at every corner (rows code_change and code_history, each
+       within 2 ps); inl fires code 63 followed by code 31
+   * - R12
+     - A base delay of 0.556 ns at slow_cold leaves less than the planned
+       240 ps from the latest pulse end to the latch reopening.
+     - minor
+     - The margin is measured rather than assumed.
+     - carrier at every corner (row pulse_margin, at least 100 ps)
+   * - R13
+     - A smoke deck that nothing runs, a DTC port that drives nothing, and
+       a block bench biased from a behavioural current.
+     - minor
+     - The smoke deck is removed, because carrier and ramp run the solver
+       in d_cosim. dtc_block and bias_kick bias the DTC from the DLL's own
+       dtc bias leg, with vp set by a search on a copy of the line's
+       stage. The vp port follows the DCDL's design.
+     - the configuration; the pending list while the port is unused
+   * - R14
+     - One DTC firing lifts the shared vn by about 15 mV, so each edge
+       moves with the codes of its neighbours.
+     - serious
+     - The line is kept off the DTCs' bias. Each DTC is to get its own
+       bias leg, or the shared node is to be held stiff enough.
+     - bias_kick at every corner (row bias_kick, at most 0.5 ps)
+   * - R15
+     - The solver's search step misses 400 MHz at the slow corner.
+     - serious
+     - Split each search step over two pipeline stages.
+     - flow rows solver_setup, solver_hold and solver_route, with the
+       model and the solver's flow
+   * - R16
+     - No edge at phase zero after en rises, and quarters without a
+       crossing carry leftover search bits.
+     - minor
+     - Emit the edge at zero or state the start-up behaviour, and hold k
+       when e is low.
+     - the solver bench around the model
+   * - R17
+     - The inl bench never fired taps 1, 2, 5 and 7 at code zero.
+     - serious
+     - Two more periods in which every DTC fires its other tap at code
+       zero, one for each polarity.
+     - inl and inl_mismatch
+   * - R18
+     - A circuit fault planted in a drawn block's schematic changes
+       nothing that is simulated.
+     - serious
+     - Circuit faults sit in blocks that stay schematic, or patch a cell
+       and its layout script together.
+     - the layout fault of the steering latch, caught by lvs; the circuit
+       faults come with the model
+   * - R19
+     - The solver bench's tolerance hides an off-by-one in the search.
+     - serious
+     - Compare each edge with the model's time for an independently
+       computed k, within 0.1 LSB.
+     - solver_bench, with the model
+   * - R20
+     - CI wall time near 100 minutes.
+     - serious
+     - Circuit faults aim at the short model_tables bench, and the wall
+       time of every CI run is recorded.
+     - the bench notes
+   * - R21
+     - signoff runs no bench that no row names.
+     - minor
+     - Block benches get rows of the project's own configuration.
+     - dtc_block, bias_kick and latch_skew run in CI at every corner; the
+       relock run holds its rows at typ in CI and runs at every corner in
+       make corners
+
+Cases from a second review of the plan
+--------------------------------------
+
+Three cases were found by reading the plan and the specification. Each
+held for the plan, and each is covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - case
+     - failing case
+     - how it is covered
+   * - P1
+     - A starved DCDL node that has not returned to its rail by the next
+       edge makes the delay depend on the previous code. The inl bench
+       kept each swept DTC on one tap, which gives the node the longest
+       time to return.
+     - The DCDL node returns through an unstarved device. inl fires code
+       63 followed by code 31 on one DTC and prints history_lsb, and
+       dtc_block holds the same case within 2 ps at every corner (row
+       code_history).
+   * - P2
+     - DTC0 gets its word last before its timed edge, and no row tested a
+       large fine step there at slow_cold.
+     - The code register captures DTC0's byte on tap 4. The carrier run
+       steps DTC0's fine code from 0 to 31 and back in its last ten
+       samples and prints the DTC0 setup margin at every corner (row
+       setup_margin, at least 300 ps).
+   * - P3
+     - With one edge polarity per fine code, rise and fall skew of the
+       pulse path hides in the inl figure.
+     - inl fires every code twice with the levels inverted the second
+       time and takes one common offset for both (polarity_lsb printed).
