@@ -109,10 +109,11 @@ xmsep edge fine vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u
 * p is edge through two inverters and pb is edge through an inverter and an always-on pass gate.
 * from edge_b on, the set path then passes one pull-up (p) and one pull-down (setb), and the
 * reset path one pull-down (pb) and one pull-up (rst), so a shift of p against n moves both alike.
-* edge_b loads edge about as the steering gates did before, so the fine span stays where it was
+* edge_b loads edge about as the steering gates did before, so the fine span stays where it was.
 xmebn edge_b edge vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmebp edge_b edge vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
-* the pass gate is sized against the inverter so that pb falls with p rising
+* the pass gate lets pb lead p by about 10 ps at typ, which makes up the later rst edge and the
+* latch's slower fall
 xmpn p edge_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmpp p edge_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmtgn edge_b vdd pb vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -124,7 +125,8 @@ xmxbn p pb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xmxbp p pb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pulse width, starved by vn so that it tracks the line
-* the ramp starts from p, so the enables return only after p and pb have closed both gates
+* the ramp starts from p, so the enables return only after p and pb have closed both gates.
+* the starving device is wide so that the pulse stays under 200 ps at slow_cold.
 xmwret width_b p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmwin width_b p tail_w vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmwst tail_w vn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -139,8 +141,9 @@ xmgsn1 go_s dead vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5
 xmgsn2 go_s level_b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xmgsp1 go_s dead mid_go_s vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmgsp2 mid_go_s level_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* go_r_b is dead or level, taken from the ramp itself because rst ends one gate earlier than
-* setb. its wide pull-up switches early on the ramp like the dead inverter
+* go_r_b is dead or level, taken from the ramp in one gate, because from dead it would take two
+* and the reset pulse would outlast the set pulse. its wide pull-up switches early on the ramp
+* like the dead inverter.
 xmgrn1 go_r_b width_b mid_go_r vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmgrn2 mid_go_r level_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xmgrp1 go_r_b width_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -148,8 +151,8 @@ xmgrp2 go_r_b level_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.20
 
 * steering gates, setb = nand(p, go_s) and rst = nor(pb, go_r_b)
 * the pull-down of setb and the pull-up of rst are wide so that both edges are sharp at the
-* latch; with slow edges the latch's pmos set at slow_cold lags its nmos reset by some 10 ps.
-* their ratio centres the skew of the whole path over the corners.
+* latch. with 2 um and 7 um the set through the latch's pmos came 12 ps later at slow_cold than
+* at typ against the reset. the width of the rst pull-up centres the skew over the corners.
 xmsn1 setb p sn1 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmsn2 sn1 go_s vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmsp1 setb p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
