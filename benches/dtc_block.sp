@@ -203,6 +203,12 @@ let path_fall_ps = (pa_fall - t1)*1e12
 let path_skew_ps = path_fall_ps - path_rise_ps
 let disabled_pulses = (setb_low lt half) + (rst_high gt half)
 
+* the same at code 31: rising in frame 2, the first firing after code 0, falling in frame 6
+meas tran pa_rise31 when v(pa)=$&half rise=2
+meas tran pa_fall31 when v(pa)=$&half fall=2
+let path_skew31_ps = ((pa_fall31 - t6) - (pa_rise31 - t2))*1e12
+echo "path_skew31_ps = $&path_skew31_ps"
+
 * every pulse must start in its own frame, within 1.5 ns of its tap
 let starts = vector(7)
 let starts[0] = sf0 - t0
