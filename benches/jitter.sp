@@ -52,9 +52,9 @@ xwvp vp 0 cparasitic c=20f
 
 * vn gates of dtc0 and dtc2 (dcdl starving pair, pulse width device)
 xgn0 0 vn 0 0 sg13_lv_nmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-xgw0 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgw0 0 vn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xgn1 0 vn 0 0 sg13_lv_nmos w=48u l=0.5u ng=4 as=12.72p ad=9.12p ps=74.12u pd=49.52u
-xgw1 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xgw1 0 vn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * dtc words through 1 kohm
 vcode code_source 0 {vdd*outputs_on}
