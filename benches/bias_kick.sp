@@ -124,6 +124,14 @@ while $steps < 8
     break
   end
   let next = $x1 - error * ($x1 - $x0) / (error - $e0)
+  * at most 0.1 V a step, because the delay bends strongly towards the slow end
+  let step_limit = 0.1
+  if next > $x1 + step_limit
+    let next = $x1 + step_limit
+  end
+  if next < $x1 - step_limit
+    let next = $x1 - step_limit
+  end
   set x0 = $x1
   set e0 = "$&error"
   set x1 = "$&next"

@@ -85,6 +85,14 @@ while $steps < 6
     break
   end
   let next = $x1 - error * ($x1 - $x0) / (error - $e0)
+  * at most 0.1 V a step, because the delay bends strongly towards the slow end
+  let step_limit = 0.1
+  if next > $x1 + step_limit
+    let next = $x1 + step_limit
+  end
+  if next < $x1 - step_limit
+    let next = $x1 - step_limit
+  end
   if next < 0
     let next = 0
   end

@@ -46,10 +46,53 @@ A starved NMOS in the sense (2.25 um by 0.5 um on vn) made fast_hot worse (257.3
 | sf | 294.2 | 290.6 | 1.74 | 0.389 |
 | fs | 327.5 | 323.5 | 2.19 | 0.388 |
 
-The bench still loses its operating point at slow_cold, also with vp held at 0.3125 V and with other gmin settings. The scratch deck with the same cells gave 299.0, 288.0 and 283.4 ps at typ, slow_cold and fast_hot, and a base of 0.624 ns at slow_cold. It reads 3.9% and 4.1% below the bench at typ and fast_hot, which puts slow_cold near 300 ps, but that corner has no bench figure yet.
+The bench lost its operating point at slow_cold, also with vp held at 0.3125 V and with other gmin settings, until the latches of the idle DLL were set by .ic on their low nodes (as in the preset benches). It then gave 293.7 ps at slow_cold, with span_after_change_ps 290.4 ps, history_ps 1.68 ps and base_delay_ns 0.606 (signoff sim of commit 9794680). The scratch deck with the same cells gave 299.0, 288.0 and 283.4 ps at typ, slow_cold and fast_hot, and a base of 0.624 ns at slow_cold. It reads 3.9% and 4.1% below the bench at typ and fast_hot, which puts slow_cold near 300 ps, but that corner has no bench figure yet.
 
 ## Open
 
 fs is 8% long, since one falling node can carry only one of the line's two swings and the sense ratio cannot remove the crossed-corner term. Tracking at sf and fs needs a DCDL that times a rising node as well: a second starved inverter like the line's, starved from vp, with half of every varactor weight on each node. That doubles the starved nodes in the base delay, which is already near 0.6 ns at slow_cold, so the tap select's input load and the fixed capacitance of the loaded node must come down with it.
 
 span_after_change_ps stays 3.6 to 4.0 ps below span_ps, and history_ps is 2.56 ps at fast_hot, so the first firing after a code change is still outside 2 ps.
+
+## Second attempt: two timed nodes, not adopted
+
+The DCDL was built like a line stage on a branch of its own. The selected tap drives a starved inverter whose output (the falling node) is discharged through an NMOS starving device on vn, and the falling node drives a second inverter whose output (the rising node) is charged through a PMOS starving device on vpd. Both are a line inverter scaled by 1.5 in width, fingers and current, at the line's lengths. The return of each node is unstarved. The rising node drives half of a line inverter, starved from vn and vpd, so that it releases at the PMOS switch as the line's rising nodes do, and a plain inverter after it makes `edge`. The tap select is one OAI gate from the tap input inverters to the falling node's switch, in place of the tap buffers and pass gates.
+
+vpd comes from a leg in the DTC bias: an NMOS on vn (0.3/0.5 um) feeds a PMOS diode (0.6/0.25 um), which draws 1/7.5 of the vn leg's current, and vpd has the same MOS decoupling as vn. The DTC port vp carried vpd, and the DLL had a new port for it:
+
+| cell | ports |
+|---|---|
+| dtc | tap_lo tap_hi c0 c1 c2 c3 c4 c5 c6 c7 vn vpd setb rst vdd vss |
+| dll | clk_ref en ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vn vpd vp vdd vss |
+| dll_dtc_bias | vp vn vpd vdd vss |
+
+A scratch deck held the line copy of dtc_block with vp at the bench's search result, and two DTCs at codes 0 and 31, each on its own DTC bias leg. It gave these spans at `edge` (the copy's tap is 313.6 to 315.9 ps):
+
+| varactor bank | typ | slow_cold | fast_hot | sf | fs |
+|---|---|---|---|---|---|
+| NMOS 0.3 um on the falling node, PMOS 0.3 um on the rising node | 337.2 | 321.1 | 326.6 | 352.2 | 325.7 |
+| as above, vpd servoed to the replica's drain voltage | 336.8 | 297.7 | 339.8 | 349.9 | 326.6 |
+| NMOS and PMOS 0.15 um on both nodes | 267.0 | 226.1 | 299.2 | 275.0 | 261.1 |
+| NMOS 0.3 um on both nodes | 283.0 | 247.3 | 311.4 | 279.5 | 286.5 |
+
+The falling node's NMOS varactors give 35% of a tap at slow_cold and 44 to 45% at the other corners, because the varactor loses its channel near the same threshold at which the node is released. PMOS varactors on the rising node run long at sf and short at fast_hot, NMOS varactors there track sf and fs within 1.5% but run 13% short at slow_cold. The vpd diode also carries less current than the line's PMOS at the same gate voltage (0.64 of it at slow_cold, 0.85 at typ, 1.01 at fast_hot, with the drain at 0.6 V), because its drain sits at its gate and the NMOS mirror's drain at vpd. A servo that held a sixth-size replica's drain at vn moved vpd by only 21 mV at slow_cold and made the slow_cold span shorter, so the plain diode was kept.
+
+The units were set to 0.22 um (NMOS, falling node) and 0.36 um (PMOS, rising node) from a least-squares fit of the per-node spans. Bench dtc_block with this DCDL, and with the pulse path as it was before the phase splitter, gave:
+
+| corner | span_ps | span_after_change_ps | history_ps | base_delay_ns | pulse_min_ps | pulse_max_ps | path_skew_ps |
+|---|---|---|---|---|---|---|---|
+| typ | 333.2 | 332.1 | 1.38 | 0.595 | 149.7 | 167.1 | 2.69 |
+| slow_cold | 328.1 | 326.3 | 0.46 | 0.806 | 201.3 | 226.7 | -25.7 |
+| fast_hot | 314.0 | 312.3 | 1.71 | 0.491 | 111.4 | 124.5 | 0.08 |
+| sf | 355.3 | 354.1 | 1.47 | 0.604 | 146.0 | 157.1 | 1.41 |
+| fs | 315.4 | 314.4 | 1.40 | 0.590 | 152.7 | 177.3 | 2.28 |
+
+At slow_cold one step of the bench's vp search failed its operating point, and the search went on to a stage error of -0.009 ps, so the figures of that row come from a run that also reported an error.
+
+The first firing after a code change came within 1.8 ps of a repeat, and history_ps is at most 1.71 ps, both within 2 ps. The span was not met. Against typ it is 0.985 at slow_cold, 0.942 at fast_hot, 1.066 at sf and 0.947 at fs, so the crossed-corner error has changed sign against the single-node DCDL (0.947 at sf and 1.054 at fs). The base delay rose to 0.806 ns at slow_cold, 0.31 ns over the 0.5 ns target, from two timed nodes, the sense node and a 214 ps tap select (scratch deck at slow_cold). path_skew_ps at slow_cold is -25.7 ps because the pulse path was balanced for the old `edge` slope. Bench bias_kick gave kick_ps = 6.38 ps at typ (shifts of -6.38 ps and -2.94 ps with the neighbour at codes 0 and 31), against 1.51 ps with the single-node DCDL and a 0.5 ps limit.
+
+The design was not adopted, because it missed the span at every corner, raised the base delay and the kick, and would have moved the pulse path that the phase splitter had just balanced. The cell keeps the single timed node of the first fix.
+
+## Still open
+
+The scratch figures suggest a rising node that carries both PMOS and NMOS varactors in about three to one width, and no bank on the falling node, for which a linear fit of the scratch spans gives every corner within 1.6% of the others. That is not yet simulated. Both DTCs in bias_kick share one vpd, which is held only by a small diode and its decoupling. It is the likely source of the larger kick, but this run did not separate it from vn. The base delay needs smaller switches on both nodes or one timed node fewer, and the pulse path's set and reset balance has to be redone against the new `edge`.
