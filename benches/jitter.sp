@@ -256,13 +256,13 @@ xc11r c11f c11i vddc vddc sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.
 xc11a c11f c11t c11tail 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc11s0 c11tail cvn c11foot 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xc11s1 c11foot cvn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xc11v0 0 c11f 0 0 sg13_lv_nmos w=0.637u l=1u ng=1 as=0.2166p ad=0.2166p ps=1.954u pd=1.954u
-xc11v1 0 c11f 0 0 sg13_lv_nmos w=1.274u l=1u ng=2 as=0.4332p ad=0.2421p ps=3.908u pd=2.034u
-xc11v2 0 c11f 0 0 sg13_lv_nmos w=2.548u l=1u ng=4 as=0.6752p ad=0.4841p ps=5.942u pd=4.068u
-xc11v3 0 c11f 0 0 sg13_lv_nmos w=5.096u l=1u ng=8 as=1.1593p ad=0.9682p ps=10.01u pd=8.136u
-xc11v4 0 c11f 0 0 sg13_lv_nmos w=10.192u l=1u ng=16 as=2.1276p ad=1.9365p ps=18.146u pd=16.272u
+xc11v0 0 c11f 0 0 sg13_lv_nmos w=0.614u l=1u ng=1 as=0.2088p ad=0.2088p ps=1.908u pd=1.908u
+xc11v1 0 c11f 0 0 sg13_lv_nmos w=1.228u l=1u ng=2 as=0.4175p ad=0.2333p ps=3.816u pd=1.988u
+xc11v2 0 c11f 0 0 sg13_lv_nmos w=2.456u l=1u ng=4 as=0.6508p ad=0.4666p ps=5.804u pd=3.976u
+xc11v3 0 c11f 0 0 sg13_lv_nmos w=4.912u l=1u ng=8 as=1.117p ad=0.9333p ps=9.78u pd=7.952u
+xc11v4 0 c11f 0 0 sg13_lv_nmos w=9.824u l=1u ng=16 as=2.051p ad=1.867p ps=17.73u pd=15.9u
 xc11en c11e c11f 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc11ep c11e c11f vddc vddc sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc11ep c11e c11f vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xh11 c11f c11i switching_point
 
 * dcdl node (fine) at code 31: return device, switch, starving stack, varactor bank,
@@ -271,122 +271,187 @@ xc12r c12t c12i vddc vddc sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.
 xc12a c12t c12i c12tail 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc12s0 c12tail cvn c12foot 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xc12s1 c12foot cvn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xc12v0 0 c12t 0 0 sg13_lv_nmos w=0.637u l=1u ng=1 as=0.2166p ad=0.2166p ps=1.954u pd=1.954u
-xc12v1 0 c12t 0 0 sg13_lv_nmos w=1.274u l=1u ng=2 as=0.4332p ad=0.2421p ps=3.908u pd=2.034u
-xc12v2 0 c12t 0 0 sg13_lv_nmos w=2.548u l=1u ng=4 as=0.6752p ad=0.4841p ps=5.942u pd=4.068u
-xc12v3 0 c12t 0 0 sg13_lv_nmos w=5.096u l=1u ng=8 as=1.1593p ad=0.9682p ps=10.01u pd=8.136u
-xc12v4 0 c12t 0 0 sg13_lv_nmos w=10.192u l=1u ng=16 as=2.1276p ad=1.9365p ps=18.146u pd=16.272u
+xc12v0 0 c12t 0 0 sg13_lv_nmos w=0.614u l=1u ng=1 as=0.2088p ad=0.2088p ps=1.908u pd=1.908u
+xc12v1 0 c12t 0 0 sg13_lv_nmos w=1.228u l=1u ng=2 as=0.4175p ad=0.2333p ps=3.816u pd=1.988u
+xc12v2 0 c12t 0 0 sg13_lv_nmos w=2.456u l=1u ng=4 as=0.6508p ad=0.4666p ps=5.804u pd=3.976u
+xc12v3 0 c12t 0 0 sg13_lv_nmos w=4.912u l=1u ng=8 as=1.117p ad=0.9333p ps=9.78u pd=7.952u
+xc12v4 0 c12t 0 0 sg13_lv_nmos w=9.824u l=1u ng=16 as=2.051p ad=1.867p ps=17.73u pd=15.9u
 xc12en c12o c12t 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc12ep c12o c12t vddc vddc sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc12ep c12o c12t vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xh12 c12t c12i switching_point
 
-* edge sense (edge): set gate enabled, reset gate disabled, pulse width inverter
+* edge sense (edge) into the edge_b inverter
 xc13n c13t c13i 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc13p c13t c13i vddc vddc sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xc13sn1 c13s c13t c13sm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc13sn2 c13sm vddc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc13sp1 c13s c13t vddc vddc sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc13sp2 c13s vddc vddc vddc sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc13rn1 c13r c13t c13rm 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc13rn2 c13rm 0 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc13rp1 c13r c13t vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc13rp2 c13r 0 vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc13wp c13w c13t vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc13wn c13w c13t c13wt 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc13ws c13wt cvn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc13p c13t c13i vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc13bn c13b c13t 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc13bp c13b c13t vddc vddc sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xh13 c13t c13i switching_point
 
-* set gate (setb), go_s high: its load, wire, and a set pull-up of the latch
-xc14n1 c14t c14i c14m 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc14n2 c14m vddc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc14p1 c14t c14i vddc vddc sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc14p2 c14t vddc vddc vddc sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc14ld 0 c14t 0 0 sg13_lv_nmos w=1.6u l=0.5u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xc14w c14t 0 cparasitic c=10f
-xc14ls 0 c14t vddc vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+* phase splitter on a set edge (dtc3, level 1): setb gate enabled by go_s, rst gate held
+* low by go_r_b
+
+* edge_b: the p inverter, and pb behind the pass gate, with the cross-coupled pair and the
+* gates on p and pb
+xc14n c14t c14i 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc14p c14t c14i vddc vddc sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xc14pn c14q c14t 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xc14pp c14q c14t vddc vddc sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc14gn c14t vddc c14k 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc14gp c14t 0 c14k vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc14xpn c14k c14q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc14xpp c14k c14q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc14xbn c14q c14k 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc14xbp c14q c14k vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc14sn1 c14s c14q c14sm 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc14sn2 c14sm vddc 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc14sp1 c14s c14q vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc14sp2 c14s vddc vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc14wp c14w c14q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc14wn c14w c14q c14wt 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc14ws c14wt cvn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc14rp1 c14r c14k c14rm vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc14rp2 c14rm vddc vddc vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc14rn1 c14r c14k 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc14rn2 c14r vddc 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xh14 c14t c14i switching_point
 
-* reset gate (rst_b), go_r high, into the reset inverter
-xc15n1 c15t c15i c15m 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc15n2 c15m vddc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc15p1 c15t c15i vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc15p2 c15t vddc vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc15ln c15o c15t 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xc15lp c15o c15t vddc vddc sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* p (set edge): the p inverter with the pass gate and cross-coupled pair beside it, into the
+* setb gate, the pulse-width ramp and the pair.
+* The pass gate is fed from a noiseless follower of edge_b, because the pair draws a DC
+* current through it that would pull the tie off the switching point.
+xc15n c15t c15i 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xc15p c15t c15i vddc vddc sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+ec15b c15b 0 c15i 0 1
+xc15gn c15b vddc c15k 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc15gp c15b 0 c15k vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc15xpn c15k c15t 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc15xpp c15k c15t vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc15xbn c15t c15k 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc15xbp c15t c15k vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc15sn1 c15s c15t c15sm 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc15sn2 c15sm vddc 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc15sp1 c15s c15t vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc15sp2 c15s vddc vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc15wp c15w c15t vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc15wn c15w c15t c15wt 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc15ws c15wt cvn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc15rp1 c15r c15k c15rm vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc15rp2 c15rm vddc vddc vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc15rn1 c15r c15k 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc15rn2 c15r vddc 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xh15 c15t c15i switching_point
 
-* reset inverter (rst): wire and a reset pull-down of the latch
-xc16n c16t c16i 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xc16p c16t c16i vddc vddc sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xc16w c16t 0 cparasitic c=10f
-xc16lr vddc c16t 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+* phase splitter on a reset edge (dtc1, level 0): rst gate enabled by go_r_b, setb gate held
+* high by go_s
+
+* pb (reset edge): the edge_b inverter and the pass gate as one stage, with the p inverter on
+* edge_b, the cross-coupled pair, and the gates on p and pb
+xc16n c16b c16i 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc16p c16b c16i vddc vddc sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xc16gn c16b vddc c16t 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc16gp c16b 0 c16t vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc16pn c16q c16b 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xc16pp c16q c16b vddc vddc sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc16xpn c16t c16q 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc16xpp c16t c16q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc16xbn c16q c16t 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc16xbp c16q c16t vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc16sn1 c16s c16q c16sm 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc16sn2 c16sm 0 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc16sp1 c16s c16q vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc16sp2 c16s 0 vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc16wp c16w c16q vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc16wn c16w c16q c16wt 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc16ws c16wt cvn 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc16rp1 c16r c16t c16rm vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc16rp2 c16rm 0 vddc vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc16rn1 c16r c16t 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc16rn2 c16r 0 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xh16 c16t c16i switching_point
+
+* setb gate, go_s high: wire and a set pull-up of the latch
+xc17n1 c17t c17i c17m 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc17n2 c17m vddc 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc17p1 c17t c17i vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xc17p2 c17t vddc vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc17w c17t 0 cparasitic c=10f
+xc17ls 0 c17t vddc vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xh17 c17t c17i switching_point
+
+* rst gate, go_r_b low: wire and a reset pull-down of the latch
+xc18p1 c18t c18i c18m vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc18p2 c18m 0 vddc vddc sg13_lv_pmos w=8.5u l=0.13u ng=1 as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xc18n1 c18t c18i 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc18n2 c18t 0 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xc18w c18t 0 cparasitic c=10f
+xc18lr vddc c18t 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xh18 c18t c18i switching_point
 
 * steering latch on a set edge (q rising): one set pull-up switching, the others and every
 * reset pull-down idle, the keeper held as before the edge (qb high), driver and pa gate
-xc17h c17hd 0 vddc vddc sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
-xc17s0 c17t c17i c17hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc17s1 c17t vddc c17hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc17s2 c17t vddc c17hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc17s3 c17t vddc c17hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc17r0 c17t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc17r1 c17t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc17r2 c17t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc17r3 c17t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc17c c17t 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc17k1n c17qb c17t 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc17k1p c17qb c17t vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xc17k2n c17t vddc 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc17k2p c17t vddc vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc17wq c17t 0 cparasitic c=5f
-xc17wh c17hd 0 cparasitic c=2f
-xc17wt c17t 0 cparasitic c=5f
-xc17d c17t c17out vddc 0 driver
-rc17pa c17out c17pa 20
-cc17pa c17pa 0 200f
-xh17 c17t c17i switching_point
-
-* steering latch on a reset edge (q falling), the keeper held as before the edge (qb low)
-xc18h c18hd 0 vddc vddc sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
-xc18s0 c18t vddc c18hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc18s1 c18t vddc c18hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc18s2 c18t vddc c18hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc18s3 c18t vddc c18hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
-xc18r0 c18t c18i 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc18r1 c18t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc18r2 c18t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc18r3 c18t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
-xc18c c18t 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc18k1n c18qb c18t 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc18k1p c18qb c18t vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xc18k2n c18t 0 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xc18k2p c18t 0 vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xc18wq c18t 0 cparasitic c=5f
-xc18wh c18hd 0 cparasitic c=2f
-xc18wt c18t 0 cparasitic c=5f
-xc18d c18t c18out vddc 0 driver
-rc18pa c18out c18pa 20
-cc18pa c18pa 0 200f
-xh18 c18t c18i switching_point
-
-* driver, first stage (mid), into the output stage and the pa gate
-xc19n c19t c19i 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc19p c19t c19i vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xc19wm c19t 0 cparasitic c=1f
-xc19on c19o c19t 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
-xc19op c19o c19t vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
-xc19wo c19o 0 cparasitic c=5f
-rc19pa c19o c19pa 20
+xc19h c19hd 0 vddc vddc sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
+xc19s0 c19t c19i c19hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc19s1 c19t vddc c19hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc19s2 c19t vddc c19hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc19s3 c19t vddc c19hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc19r0 c19t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc19r1 c19t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc19r2 c19t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc19r3 c19t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc19c c19t 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc19k1n c19qb c19t 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc19k1p c19qb c19t vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc19k2n c19t vddc 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xc19k2p c19t vddc vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc19wq c19t 0 cparasitic c=5f
+xc19wh c19hd 0 cparasitic c=2f
+xc19wt c19t 0 cparasitic c=5f
+xc19d c19t c19out vddc 0 driver
+rc19pa c19out c19pa 20
 cc19pa c19pa 0 200f
 xh19 c19t c19i switching_point
 
+* steering latch on a reset edge (q falling), the keeper held as before the edge (qb low)
+xc20h c20hd 0 vddc vddc sg13_lv_pmos w=80u l=0.13u ng=16 as=15.3p ad=13.6p ps=96.12u pd=85.44u
+xc20s0 c20t vddc c20hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc20s1 c20t vddc c20hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc20s2 c20t vddc c20hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc20s3 c20t vddc c20hd vddc sg13_lv_pmos w=4.6u l=0.13u ng=2 as=1.564p ad=0.782p ps=10.56u pd=5.28u
+xc20r0 c20t c20i 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc20r1 c20t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc20r2 c20t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc20r3 c20t 0 0 0 sg13_lv_nmos w=2.7u l=0.13u ng=2 as=0.918p ad=0.459p ps=6.76u pd=3.38u
+xc20c c20t 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc20k1n c20qb c20t 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc20k1p c20qb c20t vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xc20k2n c20t 0 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xc20k2p c20t 0 vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc20wq c20t 0 cparasitic c=5f
+xc20wh c20hd 0 cparasitic c=2f
+xc20wt c20t 0 cparasitic c=5f
+xc20d c20t c20out vddc 0 driver
+rc20pa c20out c20pa 20
+cc20pa c20pa 0 200f
+xh20 c20t c20i switching_point
+
+* driver, first stage (mid), into the output stage and the pa gate
+xc21n c21t c21i 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xc21p c21t c21i vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc21wm c21t 0 cparasitic c=1f
+xc21on c21o c21t 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xc21op c21o c21t vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
+xc21wo c21o 0 cparasitic c=5f
+rc21pa c21o c21pa 20
+cc21pa c21pa 0 200f
+xh21 c21t c21i switching_point
+
 * driver output stage into the pa gate (pa)
-xc20n c20o c20i 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
-xc20p c20o c20i vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
-xc20wo c20o 0 cparasitic c=5f
-rc20pa c20o c20t 20
-cc20pa c20t 0 200f
-xh20 c20o c20i switching_point
+xc22n c22o c22i 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xc22p c22o c22i vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
+xc22wo c22o 0 cparasitic c=5f
+rc22pa c22o c22t 20
+cc22pa c22t 0 200f
+xh22 c22o c22i switching_point
 
 .control
 set period = 2.5e-9
@@ -423,25 +488,25 @@ let vctrl_offset = 0
 let pump = 0
 let temperature = 0
 let bias_noise = vector(4)
-let threshold = vector(20)
-let held = vector(20)
-let noise_v = vector(20)
+let threshold = vector(22)
+let held = vector(22)
+let noise_v = vector(22)
 let line_inner_ff = 0
 let line_outer_ff = 0
-let slew = vector(36)
-let sigma = vector(36)
+let slew = vector(38)
+let sigma = vector(38)
 let k = 0
 let j = 0
 
 * path nodes (the set path through tap 7, then the reset path's own nodes), the copy that
 * gives each one's noise, the copy of the gate it drives, whose switching point times the
 * edge (copies numbered from 0), and the edge's direction (rise 1, fall 0)
-set path_nodes = ( xdll.ck1 xdll.clk xdll.gateb xdll.line_in xdll.xs0.mid xdll.n0 xdll.xs1.mid xdll.n1 xdll.xs2.mid xdll.n2 xdll.xs3.mid xdll.n3 xdll.xs4.mid xdll.n4 xdll.xs5.mid xdll.n5 xdll.xs6.mid xdll.n6 xdll.xs7.mid xdll.n7 xdll.xb7.mid tap7 xdtc3.hi_b xdtc3.hi xdtc3.pick xdtc3.fine xdtc3.edge setb3 q xdrv.mid pa xdtc1.rst_b rst1 q xdrv.mid pa )
-compose copy_of values 0 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 10 11 12 13 16 18 19 14 15 17 18 19
-compose switch_of values 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 11 11 12 13 16 18 19 19 15 17 18 19 19
-compose direction values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0
-set copy_nodes = ( c1t c2t c3t c4t c5t c6t c7t c8t c9t c10t c11t c12t c13t c14t c15t c16t c17t c18t c19t c20t )
-set copy_inputs = ( c1i c2i c3i c4i c5i c6i c7i c8i c9i c10i c11i c12i c13i c14i c15i c16i c17i c18i c19i c20i )
+set path_nodes = ( xdll.ck1 xdll.clk xdll.gateb xdll.line_in xdll.xs0.mid xdll.n0 xdll.xs1.mid xdll.n1 xdll.xs2.mid xdll.n2 xdll.xs3.mid xdll.n3 xdll.xs4.mid xdll.n4 xdll.xs5.mid xdll.n5 xdll.xs6.mid xdll.n6 xdll.xs7.mid xdll.n7 xdll.xb7.mid tap7 xdtc3.hi_b xdtc3.hi xdtc3.pick xdtc3.fine xdtc3.edge xdtc3.edge_b xdtc3.p setb3 q xdrv.mid pa xdtc1.pb rst1 q xdrv.mid pa )
+compose copy_of values 0 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 10 11 12 13 14 16 18 20 21 15 17 19 20 21
+compose switch_of values 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 11 11 12 13 14 16 18 20 21 21 17 19 20 21 21
+compose direction values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+set copy_nodes = ( c1t c2t c3t c4t c5t c6t c7t c8t c9t c10t c11t c12t c13t c14t c15t c16t c17t c18t c19t c20t c21t c22t )
+set copy_inputs = ( c1i c2i c3i c4i c5i c6i c7i c8i c9i c10i c11i c12i c13i c14i c15i c16i c17i c18i c19i c20i c21i c22i )
 
 * Lock search on the first edge through the empty line, from the netlist's guess and then by
 * secant steps; the run that locks is the nominal one. That edge runs about 18 ps (0.7%) slower
@@ -649,7 +714,7 @@ end
 
 setplot const
 let j = 0
-while j < 36
+while j < 38
   let sigma[j] = noise_v[copy_of[j]] / slew[j] * 1e12
   let j = j + 1
 end
@@ -666,10 +731,10 @@ let input_ps = sqrt(mean(power[0,3]) * 4)
 let line_ps = sqrt(mean(power[4,19]) * 16)
 let tapbuf_ps = sqrt(mean(power[20,21]) * 2)
 let dtc_common = mean(power[22,26]) * 5
-let dtc_rise_ps = sqrt(dtc_common + power[27])
-let dtc_fall_ps = sqrt(dtc_common + mean(power[31,32]) * 2)
-let output_rise_ps = sqrt(mean(power[28,30]) * 3)
-let output_fall_ps = sqrt(mean(power[33,35]) * 3)
+let dtc_rise_ps = sqrt(dtc_common + mean(power[27,29]) * 3)
+let dtc_fall_ps = sqrt(dtc_common + mean(power[33,34]) * 2)
+let output_rise_ps = sqrt(mean(power[30,32]) * 3)
+let output_fall_ps = sqrt(mean(power[35,37]) * 3)
 let bias_ps = (abs(vnl_slope) * bias_noise[0] + abs(vn_slope) * bias_noise[1] + abs(vp_slope) * bias_noise[2]) * 1e12
 let shared = input_ps^2 + line_ps^2 + tapbuf_ps^2 + bias_ps^2
 let rise_ps = sqrt(shared + dtc_rise_ps^2 + output_rise_ps^2)
