@@ -69,8 +69,8 @@ rv6 vdd v6 1k
 rv7 vdd v7 1k
 xvictim tap0 tap1 v0 v1 v2 v3 v4 v5 v6 v7 vn vp setb1 rst1 vdd 0 dtc
 
-* neighbour on tap2, one frame off and one firing, at fine code 0 and then 31, levels reset;
-* its bits change while taps 2 and 3 are both low
+* neighbour on tap2, one frame off and one firing, at fine code 0 and then 31. both dtcs set,
+* so the latch stays high and only the bias couples them. bits change while taps 2 and 3 are low
 * frame   0   1   2   3   4   5   6   7
 * e       0   1   0   1   0   1   0   1
 * k       0   0   0  31   0   0   0  31
@@ -81,7 +81,7 @@ ra2 a0 k2 1k
 ra3 a0 k3 1k
 ra4 a0 k4 1k
 rk5 0 k5 1k
-rk6 0 k6 1k
+rk6 vdd k6 1k
 va7 a7 0 pulse(0 {vdd} 3.3n 50p 50p 2.45n 5n)
 rk7 a7 k7 1k
 xneighbour tap2 tap3 k0 k1 k2 k3 k4 k5 k6 k7 vn vp setb2 rst2 vdd 0 dtc

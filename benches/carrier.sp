@@ -111,7 +111,7 @@ reset
 * end of the search
 
 save v(xtop.xcore.tap0) v(xtop.xcore.xdll.tap8) v(pa) i(vdd) v(xtop.tap6) v(xtop.xcore.setb0) v(xtop.xcore.rst0) v(xtop.xcore.xdtc0.open) v(xtop.xcore.setb1) v(xtop.xcore.rst1) v(xtop.xcore.xdtc1.open) v(xtop.xcore.setb2) v(xtop.xcore.rst2) v(xtop.xcore.xdtc2.open) v(xtop.xcore.setb3) v(xtop.xcore.rst3) v(xtop.xcore.xdtc3.open) v(xtop.w0) v(xtop.w1) v(xtop.w2) v(xtop.w3) v(xtop.w4) v(xtop.w5) v(xtop.w6) v(xtop.w7) v(xtop.w8) v(xtop.w9) v(xtop.w10) v(xtop.w11) v(xtop.w12) v(xtop.w13) v(xtop.w14) v(xtop.w15) v(xtop.w16) v(xtop.w17) v(xtop.w18) v(xtop.w19) v(xtop.w20) v(xtop.w21) v(xtop.w22) v(xtop.w23) v(xtop.w24) v(xtop.w25) v(xtop.w26) v(xtop.w27) v(xtop.w28) v(xtop.w29) v(xtop.w30) v(xtop.w31)
-tran 5p 82n 0 5p
+tran 5p 84n 0 5p
 rusage totalcputime
 
 let tap0 = v(xtop.xcore.tap0)

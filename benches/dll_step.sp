@@ -81,8 +81,29 @@ set top = "$&supply"
 let half_supply = supply / 2
 set half = "$&half_supply"
 meas tran first0 when v(tap0)=$half rise=2
+let first8 = 0
 meas tran first8 when v(xdll.tap8)=$half rise=2
 meas tran start find v(xdll.vctrl) at=0
+
+* a guess that leaves tap 8 beyond the window steps down by 0.1 V, at most three times
+set tries = 0
+while first8 < 1e-12
+  if $tries > 2
+    echo "preset search: tap 8 edge 1 not within the search window, run stopped"
+    quit 1
+  end
+  let lower = start - 0.1
+  set x_lower = "$&lower"
+  alterparam vpreset = $x_lower
+  reset
+  tran 5p 7n
+  meas tran first0 when v(tap0)=$half rise=2
+  let first8 = 0
+  meas tran first8 when v(xdll.tap8)=$half rise=2
+  meas tran start find v(xdll.vctrl) at=0
+  let count = $tries + 1
+  set tries = "$&count"
+end
 let error = first8 - first0 - $period
 set x0 = "$&start"
 set e0 = "$&error"

@@ -1,0 +1,15 @@
+# DTC bias: a firing moves its neighbour's edge
+
+## Seen
+
+Bench bias_kick holds one DTC at fine code 31 and lets its neighbour on the same vn fire at code 0 and at code 31 in alternate frames. With the DTC bias leg decoupled by a 40 um by 2 um NMOS capacitor, the victim's edge moved by -1.62 ps and -2.16 ps, and vn swung by 24.4 mV (signoff sim at typ of the merged DTC with the phase splitter, both DTCs setting the latch). The limit is 0.5 ps.
+
+A first version of the bench let the neighbour reset the latch. The victim's set edge then drove the latch's set pull-up against a low q in the frames where the neighbour had fired, and the Miller charge of that gate added about 1 ps that did not come from the bias. Both DTCs now set the latch, so that q stays high and only the bias couples them.
+
+## Cause
+
+When a DCDL fires, its switch connects the loaded node to the starving stack, the stack's top node jumps by about 0.3 V, and the gate charge of the wide starving devices is pushed into vn. vn returns through the leg's diode, whose transconductance sets how much of the neighbour's ramp sees the disturbance. A larger capacitor lowers the peak but lengthens the return, so the integral of the disturbance, which is what moves an edge, falls more slowly than the peak.
+
+## Fix
+
+Not closed. The leg's capacitor is now 120 um by 2 um (three times the area), which gave -1.17 ps and -1.30 ps and a vn swing of 14.1 mV in the same bench. A leg for each DTC would take the neighbours off one another's node, but at today's leg current four legs would add about 0.1 mW to a front end that is at its power limit, and quarter-size legs would add a DTC-to-DTC mismatch of the base delay that the mismatch budget does not allow. Both need a design of their own.
