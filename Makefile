@@ -5,8 +5,10 @@ CORNERS := typ slow_cold fast_hot
 BENCHES := carrier inl heal lock dll_step jitter dtc_block latch_skew
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_LAYERS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+MC_SAMPLES := 64
+MC_RUN := $(SIGNOFF) sim signoff/mc/mc.toml mc_line mc_dcdl --corner typ --samples $(MC_SAMPLES) -j 2 --out build/mc/run
 
-.PHONY: all cosim test typ corners layout layout_plot check clean
+.PHONY: all cosim test typ corners mc layout layout_plot check clean
 
 all: cosim
 
@@ -39,6 +41,17 @@ corners: cosim
 	      > runs/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: the run failed" >> runs/failed.txt; \
 	  done; \
 	done
+
+# signoff exits non-zero when a sample fails or a row is missed, and the report lists both,
+# so the target goes on to write it
+mc:
+	rm -rf build/mc
+	mkdir -p build/mc
+	echo '$(MC_RUN)' > build/mc/command.txt
+	git rev-parse --short HEAD > build/mc/commit.txt
+	git status --porcelain -- cells benches signoff/mc >> build/mc/commit.txt
+	/usr/bin/time -p -o build/mc/time.txt $(MC_RUN) > build/mc/run.log 2>&1 || true
+	tclsh scripts/mc_report.tcl build/mc doc/mismatch.md
 
 # magic reads its script from stdin after a tcl error, so /dev/null ends it and the
 # missing gds fails the target
