@@ -95,7 +95,7 @@ xgn3w 0 vn 0 0 sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xwvn vn 0 cparasitic c=20f
 
 * code word through 1 kohm with 50 ps edges, changed about 0.8 ns before tap 0 while the
-* latch is open; frame 0 warms the dcdl node up and frame 1 is the reference
+* latch is open. frame 0 warms the dcdl node up, and frame 1 is the reference.
 * frame   0   1   2   3   4   5   6   7
 * k       0   0   1   2   4   8  16  31
 * e, l    1   1   1   1   1   1   1   1
@@ -128,6 +128,8 @@ cpa pa 0 200f
 .control
 * vp search: tap 8 against tap 0, second edge, because the first edge through the empty line
 * is slower than the rest. one newton step on the typical slope of 11 ps/mV, then secant steps.
+* against reltol=1e-4 and a 5 ps step, reltol=1e-3 and a 10 ps step moved the delays by up to
+* 1.1 ps and the span by 0.6 ps, alike in two samples, so the spread between samples stands.
 set step = 10p
 save tap0 tap8 vdd vp_src
 tran 2p 6n 0 $step

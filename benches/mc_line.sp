@@ -85,6 +85,8 @@ xw8 tap8 0 cparasitic c=5f
 .control
 * vp search: tap 8 against tap 0, second edge, because the first edge through the empty line
 * is slower than the rest. one newton step on the typical slope of 11 ps/mV, then secant steps.
+* against reltol=1e-4 and a 5 ps step, reltol=1e-3 and a 10 ps step moved no tap by more
+* than 0.1 ps in two samples.
 set step = 10p
 save tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vdd vp_src
 tran 2p 6n 0 $step
