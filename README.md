@@ -69,7 +69,7 @@ The increment ramp at typ, from the ramp bench's own run of the same netlist (`s
 
 make check is the test command, which CI runs. It builds the solver's co-simulation library, runs the project's own tests and then `signoff run` on each configuration in signoff/. make typ runs the increment ramp on the whole front end at typical and plots its toggle errors into doc/ramp_typ.png.
 
-`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make layout draws the steering latch in batch Magic into build/layout/steer_latch.gds, and make check runs it before signoff. make layout_plot redraws doc/steer_latch_layout.png from that GDS. make model, make mc and make aclr are not written yet, and the DTC is not drawn yet; signoff/pending lists them.
+`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make layout draws the steering latch in batch Magic into build/layout/steer_latch.gds, and make check runs it before signoff. make layout_plot redraws doc/steer_latch_layout.png from that GDS. make mc runs the mismatch benches of the line and the DCDL over 64 fixed-seed samples at typ on two cores, outside CI, and writes the mismatch report in doc from them. make model and make aclr are not written yet, and the DTC is not drawn yet. signoff/pending lists them.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of rows, cells and faults that are not met or not built yet, each with its reason.
 
@@ -84,5 +84,5 @@ The other tools are ngspice 45 with the IHP SG13G2 PDK, Verilator (through ngspi
 | benches | ngspice testbenches |
 | scripts | Tcl: measurement library, post-processing, vector generators, co-simulation build |
 | tests | the project's own tests, and the inputs that it writes in tests/cases |
-| signoff | the signoff configuration, the locked limits and corners, and the pending list |
+| signoff | the signoff configuration, the locked limits and corners, the pending list, and the mismatch run's configuration in signoff/mc |
 | doc | datasheet, design review, bench notes and design failure notes |

@@ -13,6 +13,8 @@ Every bench is a plain ngspice deck run by `signoff`, which supplies the models,
 | relock | as dll_step, en low for 0.1 ns and for one cycle | preset search, then 360 ns | cycles_pulse, cycles_cycle, preset_error_ps |
 | latch_skew | steering latch and driver, PA load | 13.5 ns | skew_ps and delays |
 | steer_latch_skew | drawn steering latch, extracted, with the schematic driver and PA load (signoff/steer_latch.toml) | 13.5 ns | skew_ps and delays |
+| mc_line | copy of the line with its real node and tap loads, biased from the line bias (make mc) | bias search of two or three 6 ns runs | tap_inl_lsb, tap errors, line_error_ps |
+| mc_dcdl | DTC0 on taps 0 and 1 of the same line copy, biased from the DLL, with the steering latch, driver and PA load (make mc) | bias search, then 19.2 ns | fine steps, span_ps, span_error_lsb, base_ps, full_ps |
 | jitter | each stage of the path to the PA gate | .noise at each switching point | rms_ps and its contributions |
 
 ## Preset start
