@@ -227,6 +227,7 @@ for {set stage 1} {$stage <= 8} {incr stage} {
     set stage_square [expr {$stage_square + $value ** 2}]
 }
 set stage_rms [expr {sqrt($stage_square / 8)}]
+set shape_ratio [expr {[dict get $tap_sigmas 4] / (([dict get $tap_sigmas 1] + [dict get $tap_sigmas 7]) / 2)}]
 
 # dtc term
 set dcdl_count [llength [values_of mc_dcdl span_ps]]
@@ -308,7 +309,8 @@ foreach {tap value} $tap_sigmas {
     lappend out "| $tap | [format_number $value] | [format_number [expr {$value / $lsb_ps}]] |"
 }
 lappend out ""
-lappend out "The largest sigma of a tap position is [format_number [expr {$line_worst_sigma / $lsb_ps}]] LSB at tap $line_worst_tap, [verdict [expr {$line_worst_sigma / $lsb_ps}] $line_budget] the line's budget of $line_budget LSB. The sigma of a stage's delay error, taken as the difference of its two taps' errors, is [format_number $stage_rms] ps rms over the eight stages against the $stage_budget_ps ps that the budget assumes."
+lappend out "The largest sigma of a tap position is [format_number [expr {$line_worst_sigma / $lsb_ps}]] LSB at tap $line_worst_tap, [verdict [expr {$line_worst_sigma / $lsb_ps}] $line_budget] the line's budget of $line_budget LSB. The sigma of the difference of adjacent taps' errors, which is a stage's delay error where the taps add none of their own, is [format_number $stage_rms] ps rms over the eight stages against the $stage_budget_ps ps that the budget assumes."
+
 lappend out ""
 lappend out "| stage | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |"
 lappend out "|---|---|---|---|---|---|---|---|---|"
@@ -317,6 +319,8 @@ foreach {stage value} $stage_sigmas {
     append row " [format_number $value] |"
 }
 lappend out $row
+lappend out ""
+lappend out "The sigma at tap 4 is [format_number $shape_ratio] times the mean of those at taps 1 and 7. Independent stage delays alone would make it 1.51 times, because the search pins taps 0 and 8, and an independent error at each tap alone (its buffer, for example) about 0.92 times."
 lappend out ""
 
 lappend out "## DTC term"
