@@ -325,16 +325,25 @@ lappend out ""
 
 lappend out "## DTC term"
 lappend out ""
-lappend out "| figure | sigma (ps) | sigma (LSB) |"
-lappend out "|---|---|---|"
+lappend out "| figure | mean (ps) | sigma (ps) | sigma (LSB) | sigma / mean |"
+lappend out "|---|---|---|---|---|"
 foreach {name label} {step1_ps "fine step, bit 0" step2_ps "fine step, bit 1" step4_ps "fine step, bit 2"
                       step8_ps "fine step, bit 3" step16_ps "fine step, bit 4" span_ps "31-step span"
                       base_ps "tap to set pulse, code 0" full_ps "tap to set pulse, code 31"} {
-    set value [sigma_of mc_dcdl $name]
-    lappend out "| $label | [format_number $value] | [format_number [expr {$value / $lsb_ps}]] |"
+    set values [values_of mc_dcdl $name]
+    if {[llength $values] == 0} {
+        lappend out "| $label | - | - | - | - |"
+        continue
+    }
+    set value [sigma $values]
+    set relative "-"
+    if {[string match step* $name] || $name eq "span_ps"} {
+        set relative "[format_number [expr {100 * $value / [mean $values]}] 1]%"
+    }
+    lappend out "| $label | [format_number [mean $values]] | [format_number $value] | [format_number [expr {$value / $lsb_ps}]] | $relative |"
 }
 lappend out ""
-lappend out "The sigma of the span is [format_number $span_sigma_lsb] LSB, [verdict $span_sigma_lsb $dtc_budget] the DTC path's budget of $dtc_budget LSB. The tap-to-pulse delays at codes 0 and 31 are listed as well, because their spread between the four DTCs moves each DTC's edges as a whole, and no loop corrects it."
+lappend out "The sigma of the span is [format_number $span_sigma_lsb] LSB, [verdict $span_sigma_lsb $dtc_budget] the DTC path's budget of $dtc_budget LSB. Mismatch of the varactors alone would make the relative sigma of a step fall as the square root of its weight, while a spread of the DCDL current or of the edge threshold scales every step alike. The tap-to-pulse delays at codes 0 and 31 are listed as well, because their spread between the four DTCs moves each DTC's edges as a whole, and no loop corrects it. In this netlist the four DTCs share the DLL's one DTC bias leg, so the part of the spread that the leg causes is common to them."
 lappend out ""
 
 lappend out "## Figures of each bench"
