@@ -107,7 +107,12 @@ foreach {bench names} $figures {
         }
         set line_error [dict get $found line_error_ps]
         if {abs($line_error) > $lock_ps} {
-            lappend failures $bench $sample "bias search left the line [format_number $line_error] ps from the period"
+            set reason "bias search left the line [format_number $line_error] ps from the period"
+            set errors [regexp -all -inline -line {^Error: .*$} $text]
+            if {[llength $errors] > 0} {
+                append reason " after [llength $errors] ngspice errors, the first '[string trim [lindex $errors 0]]'"
+            }
+            lappend failures $bench $sample $reason
             continue
         }
         if {$bench eq "mc_line" && [dict get $found tap_inl_lsb] > $inl_limit} {
@@ -286,7 +291,7 @@ lappend out ""
 set row_lines {}
 set signoff_log [file join $build run.log]
 if {[file readable $signoff_log]} {
-    foreach {line name verdict detail} [regexp -all -inline -line {^row (\w+), (\w+)[^:]*: (.*)$} [read_text $signoff_log]] {
+    foreach {line name verdict detail} [regexp -all -inline -line {^row (\w+), ([^:]*?)(?: on the schematic)?: (.*)$} [read_text $signoff_log]] {
         lappend row_lines "| $name | $verdict | $detail |"
     }
 }
