@@ -111,8 +111,17 @@ while $steps < 6
   reset
   tran 2p 6n 0 $step
   set used = $x1
+  let first = 0
   meas tran first when v(tap0)=$half rise=2
   meas tran last when v(tap8)=$half rise=2
+  * a failed operating point leaves no edges: step 0.5 mV on and keep the secant's points
+  if first < 1e-9
+    let next = $x1 + 0.5e-3
+    set x1 = "$&next"
+    let count = $steps + 1
+    set steps = "$&count"
+    continue
+  end
   let error = last - first - 2.5e-9
   let next = $x1 - error * ($x1 - $x0) / (error - $e0)
   set x0 = $x1
