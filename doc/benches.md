@@ -4,13 +4,15 @@ Every bench is a plain ngspice deck run by `signoff`, which supplies the models,
 
 | bench | circuit | simulated | figures |
 |---|---|---|---|
-| carrier | whole front end with the solver in d_cosim, PA load | preset search, then 82 ns | count_errors, edge_error_lsb, power_mw, static_offset_ps, hold_margin_ps, pulse_margin_ps, preset_error_ps |
+| carrier | whole front end with the solver in d_cosim, PA load | preset search, then 84 ns | count_errors, edge_error_lsb, power_mw, static_offset_ps, hold_margin_ps, setup_margin_ps, pulse_margin_ps, preset_error_ps |
 | ramp | as carrier | preset search, then 91 ns | count_errors, edge_error_lsb, preset_error_ps |
 | inl | DLL, four DTCs, latch, driver, PA load, words from sources | preset search, then 198 ns | inl_lsb, taps_lsb, fine_lsb, polarity_lsb, history_lsb, preset_error_ps |
 | heal | as inl | preset search, then 41 ns | wrong_levels, checked_levels, preset_error_ps |
 | lock | DLL with its tap and bias loads, supply ramp | 550 ns | cycles, power_mw |
 | dll_step | as lock, preset near lock | preset search, then 137 ns | overshoot_pct, preset_error_ps |
 | relock | as dll_step, en low for 0.1 ns and for one cycle | preset search, then 360 ns | cycles_pulse, cycles_cycle, preset_error_ps |
+| dtc_block | one DTC on the idle DLL's own DTC bias leg, vp from a search on a copy of the line's stage, taps from that copy, latch, driver, PA load | vp search, then 21 ns | span_ps, change_error_ps, history_ps, path_skew_ps, path_skew31_ps, base_delay_ns, pulse widths |
+| bias_kick | as dtc_block with two DTCs on one bias, the neighbour firing at code 0 and 31 in alternate frames | vp search, then 21 ns | kick_ps, shift_code0_ps, shift_code31_ps, vn_swing_mv |
 | latch_skew | steering latch and driver, PA load | 13.5 ns | skew_ps and delays |
 | steer_latch_skew | drawn steering latch, extracted, with the schematic driver and PA load (signoff/steer_latch.toml) | 13.5 ns | skew_ps and delays |
 | mc_line | copy of the line with its real node and tap loads, biased from the line bias (make mc) | bias search of two or three 6 ns runs | tap_inl_lsb, tap errors, line_error_ps |
@@ -19,15 +21,15 @@ Every bench is a plain ngspice deck run by `signoff`, which supplies the models,
 
 ## Preset start
 
-A preset bench starts from an empty line with the start-up controller released and the tap 0 flip-flop not yet armed. A search of up to six secant steps in the same run sets the filter voltage so that the second line delay (tap 8 edge 1 against tap 0 edge 1) equals the period. The first edge through the empty line runs about 18 ps slower than the following ones, so it cannot serve as the target. Each preset bench prints preset_error_ps, the line delay against the period at its first measured frame, which its preset row holds within 0.5 LSB.
+A preset bench starts from an empty line with the start-up controller released and the tap 0 flip-flop not yet armed. A search of up to six secant steps in the same run, each at most 0.1 V and stopping within 0.2 ps, sets the filter voltage so that the second line delay (tap 8 edge 1 against tap 0 edge 1) equals the period. It starts from 0.52 + 1.6 (vdd - 1.2) V, which three steps bring to the period at the three corners. The first edge through the empty line runs about 18 ps slower than the following ones, so it cannot serve as the target. Each preset bench prints preset_error_ps, the line delay against the period at its first measured frame, which its preset row holds within 0.5 LSB.
 
 ## Operating point
 
-The whole-circuit decks need help to find their operating point, because ngspice drops every .ic value when it falls back to a transient operating point. carrier and ramp set the code register's slave latches with .ic, and inl and heal skip gmin stepping (gminsteps=0) so that source stepping runs at once. The failure note on the operating point gives the details.
+The whole-circuit decks need help to find their operating point, because ngspice drops every .ic value when it falls back to a transient operating point. The preset state is set by .ic on nodes that are low in that state, the code register's outputs included, because a node held at the supply stops source stepping at slow_cold. The decks skip gmin stepping (gminsteps=0) and use KLU, with which source stepping also converges after each reset of the search at slow_cold. carrier and ramp hold the solver in reset through the search. The failure notes on the operating point and on the preset search at slow_cold give the details.
 
 ## Accuracy and cost
 
-The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. Against reltol=1e-4 on the heal circuit at typ (41 ns after the preset), reltol=1e-3 moved no output edge by more than 0.6 ps (0.06 LSB) and took 337 s instead of 507 s. A 20 ps maximum step together with reltol=1e-3 moved an edge by 2.9 ps and was rejected. These were runs of a copy of the heal deck with a fixed filter voltage, made on this machine with other simulations beside them.
+The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. Against reltol=1e-4 on the heal circuit at typ (41 ns after the preset), reltol=1e-3 moved no output edge by more than 0.6 ps (0.06 LSB) and took 337 s instead of 507 s. A 20 ps maximum step together with reltol=1e-3 moved an edge by 2.9 ps and was rejected. On the inl bench at typ, a 10 ps maximum step took 1077 s instead of 1310 s but moved taps_lsb by 0.08 LSB and preset_error_ps by 0.87 ps, so the 5 ps step was kept (`signoff sim` runs of two copies of the inl deck as it stood before commit 6286237 added KLU). These were runs of a copy of the heal deck with a fixed filter voltage, made on this machine with other simulations beside them.
 
 ## Run time
 
