@@ -14,30 +14,36 @@ dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> stee
 
 ## Results
 
-Figures from the signoff run of `.ci/run` on a clean clone of commit 9ba408f, with the jitter rows from `signoff sim` runs of benches/jitter.sp at typ and slow_cold (commit cc041f1). Every figure is from schematics with estimated wire loads. A dash marks a corner that the row does not run, and "void" a run that gave no figure.
+Figures from the signoff run of `.ci/run` on a clean clone of commit 9b01486. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run, and "none" a run that gave no figure; signoff/pending gives the reason for each.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | ramp_count (samples) | 0 | 0 | - | - | met |
-| ramp_error (LSB) | 1.5 | 1.42 | - | - | met |
-| toggle_count (pairs) | 0 | 0 | void | 0 | pending |
-| toggle_error (LSB) | 1.5 | 0.67 | void | 0.97 | pending |
-| power (mW) | 2.5 | 2.45 | - | - | met |
-| inl (LSB) | 1.5 | 0.97 | void | 2.06 | pending |
-| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 2.32 | - | - | met |
-| heal (wrong levels) | 0 | 0 | void | 0 | pending |
+| ramp_error (LSB) | 1.5 | 1.95 | - | - | pending |
+| toggle_count (pairs) | 0 | 0 | 5 | 0 | pending |
+| toggle_error (LSB) | 1.5 | 1.82 | 2.32 | 1.15 | pending |
+| power (mW) | 2.5 | 2.55 | - | - | pending |
+| inl (LSB) | 1.5 | 1.54 | none | 0.95 | pending |
+| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 3.65 | - | - | pending |
+| heal (wrong levels) | 0 | 0 | none | 0 | pending |
 | lock (cycles) | 200 | 71 | 60 | 83 | met |
-| dll_stability (overshoot, %) | 20 | 8.67 | 10.75 | 5.19 | met |
-| jitter (ps rms, estimate) | 2 | 1.64 | 1.32 | - | met |
+| dll_stability (overshoot, %) | 20 | 8.67 | 10.75 | 5.14 | met |
+| jitter (ps rms, estimate) | 2 | none | 1.32 | - | pending |
 | solver_reset (unknown outputs) | 0 | 0 | - | - | met |
-| static_offset (ps) | 3 | 3.58 | void | 2.82 | pending |
-| pulse_margin (ps) | at least 100 | 619 | void | 717 | pending |
-| hold_margin (ps) | at least 0 | 103 | void | 68 | pending |
-| latch_skew (ps) | 3 | 0.30 | 1.34 | 0.31 | met |
+| static_offset (ps) | 3 | 3.59 | 11.36 | 2.80 | pending |
+| pulse_margin (ps) | at least 100 | 569 | 465 | 668 | met |
+| hold_margin (ps) | at least 0 | 103 | 214 | 68 | met |
+| setup_margin (ps) | at least 300 | 1081 | 873 | 1149 | met |
+| latch_skew (ps) | 3 | 0.22 | 2.65 | 0.31 | met |
+| pulse_path_skew (ps) | within 3 | 1.51 | none | -1.22 | pending |
+| fine_span (ps) | 293.6 to 311.8 | 320.0 | none | 306.5 | pending |
+| code_change (ps) | within 2 | -0.79 | none | -0.83 | pending |
+| code_history (ps) | within 2 | 1.05 | none | 1.28 | pending |
+| bias_kick (ps) | 0.5 | 1.30 | 0.50 | 1.07 | pending |
 | relock_pulse (cycles) | 200 | 0 | - | - | met |
 | relock_cycle (cycles) | 200 | 70 | - | - | met |
 
-The rows of the model, the solver's flow and the drawn cells have no bench yet. signoff/pending lists them with every row above that is not met, each with its reason. The slow_cold runs of carrier, inl and heal are void because their preset search starts too far from lock at that corner.
+The preset rows (preset_carrier, preset_ramp, preset_inl, preset_heal, preset_dll_step) hold the line delay at the first measured frame within 0.5 LSB; all are met where their runs give figures, except preset_carrier at slow_cold (11.26 ps). The rows of the model, the solver's flow and the drawn DTC have no bench yet. The slow_cold runs of inl and heal give no figure because their words change before the DTC's code latch has closed at that corner, the slow_cold runs of dtc_block and the typ run of jitter lose their operating point with the DTC bias leg's larger decoupling, and the carrier at slow_cold suffers the code register's capture race. The failure notes in doc/failures describe each, and doc/corners.md the crossed corners.
 
 ### Drawn steering latch
 

@@ -33,19 +33,21 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9ba408f, on 8 cores with eight runs side by side and up to three other simulations beside them, so each run had somewhat less than one core. The jitter times are the CPU times of `signoff sim` runs of commit cc041f1, and the steer_latch_skew times are the elapsed times that ngspice printed in the signoff run of signoff/steer_latch.toml on commit 29f0879.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9b01486, on 8 cores with eight runs side by side and, for its last 35 minutes, up to nine other simulations beside them, so each run had at most one core. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
-| inl | 63 min | 68 min (void) | 67 min | 47 to 64 min each, 8 runs |
-| carrier | 38 min | 31 min (void) | 41 min | |
-| ramp | 40 min | | | |
-| heal | 16 min | 19 min (void) | 16 min | |
-| lock | 38 min | 40 min | 40 min | |
-| dll_step | 13 min | 12 min | 13 min | |
-| relock | 29 min | | | |
-| jitter | 5.7 min | 5.2 min | | |
-| latch_skew | 2 s | 2 s | 2 s | |
+| inl | 27.8 min | 28.0 min (no figure) | 29.7 min | 18.3 to 29.4 min each, 8 runs |
+| carrier | 13.9 min | 13.8 min | 14.6 min | |
+| ramp | 14.3 min | | | |
+| heal | 6.0 min | 6.2 min (no figure) | 6.6 min | |
+| lock | 28.4 min | 28.7 min | 31.3 min | |
+| dll_step | 7.0 min | 7.4 min | 9.5 min | |
+| relock | 26.9 min | | | |
+| jitter | (no figure) | 3.6 min | | |
+| dtc_block | 6.5 min | 10.9 min (no figure) | 7.4 min | |
+| bias_kick | 6.1 min | 6.0 min | 5.4 min | |
+| latch_skew | 3 s | 4 s | 2 s | |
 | steer_latch_skew | 2.6 s | 2.5 s | 2.8 s | |
 
-The whole `.ci/run` took 146 minutes of wall time and 783 minutes of CPU time; its build and the project's tests took under a minute of it. The inl bench and its eight mismatch samples fill the eight workers for the first hour and are two thirds of the CPU time. Even without the other simulations, 783 CPU minutes on 8 cores leave the run near CI's limit of 120 minutes and over the plan's 100, which the pending list records. Since that run, carrier, ramp, inl and heal stop as soon as their preset search finds tap 8 outside its window, which removes about 90 CPU minutes of slow_cold runs that gave no figure.
+The whole `.ci/run` took 4535 s (75.6 minutes) of wall time, the build, the project's tests and the layout included. It stopped after the models configuration, whose verdict was FAIL because the pending list was set from this run afterwards, so signoff/steer_latch.toml (about 12 s) did not run in it. The inl bench and its eight mismatch samples fill the eight workers for the first half hour, and lock and relock set the end. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI.
