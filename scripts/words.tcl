@@ -7,9 +7,12 @@ source [file join [file dirname [info script]] phase.tcl]
 # clk_ref crosses vdd/2 rising at first_edge + f period, and launches frame f.
 # Byte i of frame f changes after tap 2i has risen in frame f - 1, while
 # DTC i's latch is closed, and is latched when tap 2i rises in frame f.
+# Tap 0 lags clk_ref by 0.5 ns (fast_hot) to 0.82 ns (slow_cold), and a latch
+# closes up to about 0.25 ns after its tap, so a change 1.4 ns after clk_ref
+# lands 0.58 to 0.9 ns after tap 2i, inside the closed window at every corner.
 set period 2.5e-9
 set first_edge 1.0e-9
-set byte_delay 0.9e-9
+set byte_delay 1.4e-9
 set tap 312.5e-12
 
 proc byte {e level tap_bit fine} {
