@@ -12,7 +12,8 @@ When a DCDL fires, its switch connects the loaded node to the starving stack, th
 
 ## Fix
 
-Not closed. The leg's capacitor is now 120 um by 2 um (three times the area), which gave -1.17 ps and -1.30 ps and a vn swing of 14.1 mV in the same bench. A leg for each DTC would take the neighbours off one another's node, but at today's leg current four legs would add about 0.1 mW to a front end that is at its power limit, and quarter-size legs would add a DTC-to-DTC mismatch of the base delay that the mismatch budget does not allow. Both need a design of their own.
+Not closed. A leg capacitor of 120 um by 2 um (three times the area) gave -1.17 ps and -1.30 ps and a vn swing of 14.1 mV in the same bench. A leg for each DTC would take the neighbours off one another's node, but at today's leg current four legs would add about 0.1 mW to a front end that is at its power limit, and quarter-size legs would add a DTC-to-DTC mismatch of the base delay that the mismatch budget does not allow. Both need a design of their own.
 
 The larger capacitor has costs of its own, seen in the signoff run of `.ci/run` on commit 9b01486. It lengthened the fine span at typ from 312.4 to 320.0 ps and at fast_hot from 298.5 to 306.5 ps, because a smaller kick no longer speeds the end of a long ramp. It brought the first firing after a code change within 0.8 ps of a repeat at typ and fast_hot (from -1.8 and -2.1 ps). And the operating points of the jitter bench at typ and of dtc_block at slow_cold failed with it, so those runs gave no figures.
 
+The capacitor was therefore returned to 40 um by 2 um. The kick stays unmet at that size, and the row bias_kick stands in the pending list.
