@@ -14,36 +14,36 @@ dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> stee
 
 ## Results
 
-Figures from the signoff run of `.ci/run` on a clean clone of commit 9b01486. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run, and "none" a run that gave no figure; signoff/pending gives the reason for each.
+Figures from the signoff run of `.ci/run` on a clean clone of commit 9e96bfb, whose netlists and benches are those of this list. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run, and "none" a run that gave no figure; signoff/pending gives the reason for each row that is not met.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | ramp_count (samples) | 0 | 0 | - | - | met |
-| ramp_error (LSB) | 1.5 | 1.95 | - | - | pending |
-| toggle_count (pairs) | 0 | 0 | 5 | 0 | pending |
-| toggle_error (LSB) | 1.5 | 1.82 | 2.32 | 1.15 | pending |
+| ramp_error (LSB) | 1.5 | 1.77 | - | - | pending |
+| toggle_count (pairs) | 0 | 0 | none | 0 | pending |
+| toggle_error (LSB) | 1.5 | 1.60 | none | 0.93 | pending |
 | power (mW) | 2.5 | 2.55 | - | - | pending |
-| inl (LSB) | 1.5 | 1.54 | none | 0.95 | pending |
-| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 3.65 | - | - | pending |
-| heal (wrong levels) | 0 | 0 | none | 0 | pending |
+| inl (LSB) | 1.5 | 1.27 | 6.09 | 1.27 | pending |
+| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 3.63 | - | - | pending |
+| heal (wrong levels) | 0 | 0 | 0 | 0 | met |
 | lock (cycles) | 200 | 71 | 60 | 83 | met |
 | dll_stability (overshoot, %) | 20 | 8.67 | 10.75 | 5.14 | met |
-| jitter (ps rms, estimate) | 2 | none | 1.32 | - | pending |
+| jitter (ps rms, estimate) | 2 | 1.72 | 1.32 | - | met |
 | solver_reset (unknown outputs) | 0 | 0 | - | - | met |
-| static_offset (ps) | 3 | 3.59 | 11.36 | 2.80 | pending |
-| pulse_margin (ps) | at least 100 | 569 | 465 | 668 | met |
-| hold_margin (ps) | at least 0 | 103 | 214 | 68 | met |
-| setup_margin (ps) | at least 300 | 1081 | 873 | 1149 | met |
+| static_offset (ps) | 3 | 3.59 | none | 2.80 | pending |
+| pulse_margin (ps) | at least 100 | 574 | none | 673 | pending |
+| hold_margin (ps) | at least 0 | 103 | none | 68 | pending |
+| setup_margin (ps) | at least 300 | 1081 | none | 1149 | pending |
 | latch_skew (ps) | 3 | 0.22 | 2.65 | 0.31 | met |
-| pulse_path_skew (ps) | within 3 | 1.51 | none | -1.22 | pending |
-| fine_span (ps) | 293.6 to 311.8 | 320.0 | none | 306.5 | pending |
-| code_change (ps) | within 2 | -0.79 | none | -0.83 | pending |
-| code_history (ps) | within 2 | 1.05 | none | 1.28 | pending |
-| bias_kick (ps) | 0.5 | 1.30 | 0.50 | 1.07 | pending |
+| pulse_path_skew (ps) | within 3 | 1.50 | -5.29 | -1.22 | pending |
+| fine_span (ps) | 293.6 to 311.8 | 312.4 | 293.7 | 298.5 | pending |
+| code_change (ps) | within 2 | -1.80 | -2.15 | -2.06 | pending |
+| code_history (ps) | within 2 | 1.97 | 1.68 | 2.53 | pending |
+| bias_kick (ps) | 0.5 | 2.16 | 0.86 | 1.84 | pending |
 | relock_pulse (cycles) | 200 | 0 | - | - | met |
 | relock_cycle (cycles) | 200 | 70 | - | - | met |
 
-The preset rows (preset_carrier, preset_ramp, preset_inl, preset_heal, preset_dll_step) hold the line delay at the first measured frame within 0.5 LSB; all are met where their runs give figures, except preset_carrier at slow_cold (11.26 ps). The rows of the model, the solver's flow and the drawn DTC have no bench yet. The slow_cold runs of inl and heal give no figure because their words change before the DTC's code latch has closed at that corner, the slow_cold runs of dtc_block and the typ run of jitter lose their operating point with the DTC bias leg's larger decoupling, and the carrier at slow_cold suffers the code register's capture race. The failure notes in doc/failures describe each, and doc/corners.md the crossed corners.
+The preset rows hold the line delay at the first measured frame within 0.5 LSB. preset_ramp, preset_inl, preset_heal and preset_dll_step are met at every corner they run, and preset_carrier at typ and fast_hot. The carrier's slow_cold run has no figure because one preset search step lost its operating point, and signoff voids a run with any ngspice error. The rows of the model, the solver's flow and the drawn DTC have no bench yet. The failure notes in doc/failures describe each miss, doc/corners.md the crossed corners and doc/mismatch.md the 64-sample mismatch run.
 
 ### Drawn steering latch
 

@@ -33,21 +33,21 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9b01486, on 8 cores with eight runs side by side and, for its last 35 minutes, up to nine other simulations beside them, so each run had at most one core. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9e96bfb, whose netlists and benches are those of this list, on 8 cores with eight runs side by side and no other simulation beside them. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
-| inl | 27.8 min | 28.0 min (no figure) | 29.7 min | 18.3 to 29.4 min each, 8 runs |
-| carrier | 13.9 min | 13.8 min | 14.6 min | |
-| ramp | 14.3 min | | | |
-| heal | 6.0 min | 6.2 min (no figure) | 6.6 min | |
-| lock | 28.4 min | 28.7 min | 31.3 min | |
-| dll_step | 7.0 min | 7.4 min | 9.5 min | |
-| relock | 26.9 min | | | |
-| jitter | (no figure) | 3.6 min | | |
-| dtc_block | 6.5 min | 10.9 min (no figure) | 7.4 min | |
-| bias_kick | 6.1 min | 6.0 min | 5.4 min | |
-| latch_skew | 3 s | 4 s | 2 s | |
+| inl | 23.2 min | 23.3 min | 25.0 min | 21.6 to 23.7 min each, 8 runs |
+| carrier | 16.1 min | 17.8 min (no figure) | 18.2 min | |
+| ramp | 17.5 min | | | |
+| heal | 7.8 min | 6.6 min | 7.4 min | |
+| lock | 19.2 min | 18.0 min | 18.6 min | |
+| dll_step | 6.3 min | 6.5 min | 6.8 min | |
+| relock | 13.2 min | | | |
+| jitter | 3.2 min | 3.1 min | | |
+| dtc_block | 2.8 min | 2.8 min | 2.6 min | |
+| bias_kick | 4.9 min | 3.9 min | 3.2 min | |
+| latch_skew | 3 s | 3 s | 3 s | |
 | steer_latch_skew | 2.6 s | 2.5 s | 2.8 s | |
 
-The whole `.ci/run` took 4535 s (75.6 minutes) of wall time, the build, the project's tests and the layout included. It stopped after the models configuration, whose verdict was FAIL because the pending list was set from this run afterwards, so signoff/steer_latch.toml (about 12 s) did not run in it. The inl bench and its eight mismatch samples fill the eight workers for the first half hour, and lock and relock set the end. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI.
+The whole `.ci/run` took 3702 s (61.7 minutes) of wall time, the build, the project's tests and the layout included. It stopped after the models configuration, whose verdict was FAIL because the pending list was set from this run afterwards, so signoff/steer_latch.toml (about 12 s) did not run in it. The inl bench and its eight mismatch samples fill the eight workers for the first 25 minutes. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI. An earlier run of commit 9b01486 with other simulations beside it took 75.6 minutes.
