@@ -14,7 +14,7 @@ dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> stee
 
 ## Results
 
-Figures from the signoff run of `.ci/run` on a clean clone of commit 9e96bfb, whose netlists and benches are those of this list. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run, and "none" a run that gave no figure; signoff/pending gives the reason for each row that is not met.
+Figures from the signoff run of `.ci/run` on a clean clone of a commit whose netlists, benches and configuration are those of commit 0718170. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run, and "none" a run that gave no figure; signoff/pending gives the reason for each row that is not met.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

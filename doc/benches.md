@@ -33,7 +33,7 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 9e96bfb, whose netlists and benches are those of this list, on 8 cores with eight runs side by side and no other simulation beside them. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of a commit whose netlists, benches and configuration are those of commit 0718170, on 8 cores with eight runs side by side and no other simulation beside them. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
