@@ -14,7 +14,7 @@ The locked corners pair slow devices with cold and a low supply, and fast device
 
 ## Results
 
-Each figure is from one `signoff sim` run on this machine. The DLL's dll_step runs were made on commits 9e748a1 to 39bcc03, whose DLL differs only in the DTC bias leg's decoupling (40 um by 2 um), and at ff_hot_low and ss_cold_high with the preset search's step limit and retry that came in commit 9b01486. steer_latch_skew is the drawn latch of commit 9e748a1. The dtc_block runs at sf, fs and ss_hot_low are of commit 39bcc03 (40 um decoupling), the others of commit 9b01486 (120 um).
+Each figure is from one `signoff sim` run on this machine. The DLL's dll_step runs were made on commits 9e748a1 to 39bcc03, whose DLL differs only in the DTC bias leg's decoupling (40 um by 2 um), and at ff_hot_low and ss_cold_high with the preset search's step limit and retry that came in commit 9b01486. steer_latch_skew is the drawn latch of commit 9e748a1. The dtc_block runs at sf, fs and ss_hot_low are of commit 39bcc03 (40 um decoupling), the others of commit 9b01486 (120 um). The current netlist has the 40 um decoupling again, so the runs at ff_hot_low, ss_cold_high and the passive corners were made with a DTC bias that is no longer in it, whose span read about 7.6 ps longer at typ.
 
 | corner | dll_step overshoot (%, at most 20) | steer_latch_skew (ps, at most 3) | dtc_block span (ps, 293.6 to 311.8) | path skew (ps, within 3) | code change (ps, within 2) | history (ps, within 2) | pulse width (ps) |
 |---|---|---|---|---|---|---|---|
