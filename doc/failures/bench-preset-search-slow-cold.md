@@ -11,3 +11,11 @@ The operating point never converged at slow_cold. Source stepping failed, and ng
 ## Fix
 
 Each latch of the preset state is now set by .ic on the node that is low in that state (xdone.m2, arm, dn, the steering latch's q and the code register's outputs), so no node is held above a scaled supply. Every whole-circuit deck skips gmin stepping (gminsteps=0). On inl at slow_cold, source stepping then completed with vp at the preset (0.30 V in a test deck that stopped after the operating point), and it completed at typ and fast_hot too. The first guess is now the DLL benches' 0.52 + 1.6 (vdd - 1.2) V, the second point is 10 mV away, and the search stops once the line delay is within 0.2 ps of the period. In search-only copies of the decks run with `signoff sim`, inl and heal converged at slow_cold in three steps to 0.3174 V, and inl at typ in three steps to 0.5176 V.
+
+## Later findings
+
+The carrier at slow_cold still lost its operating point after the search's first reset, with the Sparse 1.3 solver, while its first operating point converged. With KLU, source stepping converged after every reset (search-only copy of the carrier deck at slow_cold, three steps to 0.3174 V), so the whole-circuit decks now use KLU, and carrier and ramp hold the solver in reset through the search so that every search run starts with the code bridges low. In the signoff run of the final netlists, one search step of the carrier at slow_cold still failed its operating point and the search recovered, but signoff voids a run with any ngspice error, so that run gives no figure. The cause of that one failure is not yet found.
+
+At the crossed corners, dll_step lost its search at ff_hot_low, where the secant's second step overshot to a line too slow for the window, and at ss_cold_high, where the first guess left tap 8 beyond it. Each step is now limited to 0.1 V, and dll_step steps its guess down by 0.1 V, at most three times, while tap 8 stays beyond the window; both corners then met (doc/corners.md).
+
+The carrier run also ended before the last edge of frame 31, once the DTC0 fine step had moved the last frame's edges late, which showed as a missing edge. The run is now 84 ns long.
