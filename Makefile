@@ -56,15 +56,20 @@ mc:
 # magic reads its script from stdin after a tcl error, so /dev/null ends it and the
 # missing gds fails the target
 layout:
-	rm -f build/layout/steer_latch.gds
+	rm -f build/layout/steer_latch.gds build/layout/dtc.gds
 	$(MAGIC) layout/steer_latch.tcl < /dev/null
 	test -s build/layout/steer_latch.gds
+	$(MAGIC) layout/dtc.tcl < /dev/null
+	test -s build/layout/dtc.gds
 
-# generates doc/steer_latch_layout.png from the built gds
+# generates doc/steer_latch_layout.png and doc/dtc_layout.png from the built gds
 layout_plot: layout
 	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
 	  view.load_layout('build/layout/steer_latch.gds'); view.load_layer_props('$(KIT_LAYERS)'); \
 	  view.max_hier(); view.zoom_fit(); view.save_image('doc/steer_latch_layout.png', 960, 520)"
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
+	  view.load_layout('build/layout/dtc.gds'); view.load_layer_props('$(KIT_LAYERS)'); \
+	  view.max_hier(); view.zoom_fit(); view.save_image('doc/dtc_layout.png', 1600, 220)"
 
 check: test layout
 	for config in $(CONFIGS); do \
