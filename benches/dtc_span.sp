@@ -83,6 +83,10 @@ rc6 s6 c6 1k
 rc7 s7 c7 1k
 
 xdtc tap_lo tap_hi c0 c1 c2 c3 c4 c5 c6 c7 vn vp setb rst vdd 0 dtc
+* code latches set to frame 0's word on their low nodes, because the drawn cell's operating
+* point failed at slow_cold with the latches left free
+.ic v(xdtc.xlatch0.store)=0 v(xdtc.xlatch1.store)=0 v(xdtc.xlatch2.store)=0 v(xdtc.xlatch3.store)=0
+.ic v(xdtc.xlatch4.store)=0 v(xdtc.xlatch5.store)=0 v(xdtc.level_b)=0 v(xdtc.e_b)=0
 
 * the steering latch, driver and pa gate as the load, the latch's other inputs idle and
 * enabled from the start
@@ -142,7 +146,7 @@ alterparam vpset = $x1
 reset
 
 save vdd tap_lo setb rst
-tran 1p 12.5n 0 5p
+tran 1p 13.5n 0 5p
 
 meas tran vdd_level find v(vdd) at=1n
 let half = vdd_level/2

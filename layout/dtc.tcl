@@ -173,7 +173,7 @@ foreach {name data output wn wp} $latches {
     set members($name) [list $name.xmtn $name.xmtp $name.xmin $name.xmip $name.xmkn $name.xmkp]
 }
 
-# single fingers of the starving pair, interdigitated
+# starving pair as single fingers, for a common centroid
 foreach name {xmst0 xmst1} {
     lassign $device($name) type drain gate source width length fingers
     for {set k 0} {$k < $fingers} {incr k} {
@@ -181,16 +181,16 @@ foreach name {xmst0 xmst1} {
     }
 }
 
-# bank units
-set unit_w [expr {[lindex $device(xvar0) 4] / [lindex $device(xvar0) 6]}]
-set unit_l [lindex $device(xvar0) 5]
+# bank units, the dummies sized as bit 0
 set members(bank) {}
 set k 0
 foreach bit $bank {
+    lassign $device(xvar[expr {$bit eq "dummy" ? 0 : $bit}]) type drain gate source width length fingers
+    set unit_w [expr {$width / $fingers}]
     if {$bit eq "dummy"} {
-        set device(unit$k) [list n vss vss vss $unit_w $unit_l 1]
+        set device(unit$k) [list n vss vss vss $unit_w $length 1]
     } else {
-        set device(unit$k) [list n fine${bit}_b fine_bank fine${bit}_b $unit_w $unit_l 1]
+        set device(unit$k) [list n $drain fine_bank $source $unit_w $length 1]
     }
     lappend members(bank) unit$k
     incr k
