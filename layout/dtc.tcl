@@ -119,44 +119,46 @@ set latch_keep_l 1
 # varactor units by bit, a common centroid on bit 0, with a grounded dummy at each end
 set bank {dummy 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 dummy}
 
-# placement, left to right; n devices in the lower row, p devices in the upper
+# placement, left to right, n devices in the lower row and p devices in the upper;
+# a bar starts both rows at the same place
 set order {
-    xlatch5 xlatch6 xlatch7
-    xmk5n xmk5p xmlo1n xmlo2n xmlo1p xmlo2p xmlo3n xmlo3p
-    xmhi1n xmhi2n xmhi1p xmhi2p xmhi3n xmhi3p
-    xlatch4 xlatch3 xlatch2 xlatch1 xlatch0
-    xmlon xmlop xmhin xmhip
-    xmcan xmcbn xmcap xmcbp xmoan xmoap xmobn xmobp xmopn xmopp
-    xmlbn xmlbp xmhbn xmhbp
-    xmlrn xmlrp xmhrn xmhrp xmrln xmrlp xmrhn xmrhp xmrhold
-    xmsln xmslp xmshn xmshp xmhold
-    xmaret xmain xmst0.0 xmst1.0 xmst1.1 xmst0.1
-    bank
-    xmsen xmsep xmebn xmebp xmpn xmpp xmtgn xmtgp xmxpn xmxpp xmxbn xmxbp
-    xmwret xmwin xmwst xmdn xmdp xmlvn xmlvp
-    xmgsn1 xmgsn2 xmgsp1 xmgsp2 xmgrn1 xmgrn2 xmgrp1 xmgrp2
-    xmsn1 xmsn2 xmsp1 xmsp2 xmrp1 xmrp2 xmrn1 xmrn2
+    xlatch5 xlatch6 xlatch7 |
+    xmk5n xmk5p xmlo1n xmlo1p xmlo2n xmlo2p xmlo3n xmlo3p
+    xmhi1n xmhi1p xmhi2n xmhi2p xmhi3n xmhi3p |
+    xlatch4 xlatch3 xlatch2 xlatch1 xlatch0 |
+    xmlon xmlop xmhin xmhip xmlbn xmlbp xmhbn xmhbp |
+    xmcan xmcap xmcbn xmcbp xmoan xmoap xmobn xmobp xmopn xmopp |
+    xmlrn xmlrp xmhrn xmhrp xmrln xmrlp xmrhn xmrhp xmrhold |
+    xmsln xmslp xmshn xmshp xmhold |
+    xmain xmaret xmst0.0 xmst1.0 xmst1.1 xmst0.1 |
+    bank |
+    xmsen xmsep xmebn xmebp xmpn xmpp | xmtgn | xmtgp xmxpn xmxpp xmxbn xmxbp |
+    xmwret xmwin xmwst xmdn xmdp xmlvn xmlvp |
+    xmgsn1 xmgsp1 xmgsn2 xmgsp2 xmgrn1 xmgrp1 xmgrn2 xmgrp2 |
+    xmsn1 xmsp1 xmsn2 xmsp2 xmrp1 xmrn1 xmrp2 xmrn2
 }
 
 # routing tracks in the channel between the rows, bottom up, nets sharing a track in x order
 set tracks {
-    {xlatch5.store c6 xlatch7.store k5 use_lo_b tail fine_bank edge_b width_b sn1 rp1}
-    {c5 k5_b use_hi_b fine tail_w dead mid_go_r setb rst}
+    {xlatch5.store c6 xlatch7.store k5 use_lo_b tail fine_bank edge_b tail_w level mid_go_s mid_go_r sn1 rp1}
+    {c5 k5_b use_hi_b fine width_b setb rst}
     {xlatch6.store c7 mid_lo mid_hi c4 fine4_b p}
-    {open lo foot1 edge level go_s}
-    {e_b pb}
-    {open_b hi mid_go_s go_r_b}
+    {open lo_r pick edge dead go_r_b}
+    {e_b foot1 pb}
+    {open_b hi_r go_s}
     {use_lo}
     {use_hi}
     {xlatch4.store c3 fine3_b}
     {xlatch3.store c2 fine2_b}
     {xlatch2.store c1 fine1_b}
     {xlatch1.store c0 fine0_b}
-    {xlatch0.store lo_b hi_r pick}
-    {tap_lo tap_hi closed lo_r}
+    {xlatch0.store lo_b ret_g}
+    {tap_lo tap_hi mid_closed open_a}
     {hi_b}
+    {closed}
+    {lo}
     {level_b}
-    {mid_closed open_a ret_g vn}
+    {hi vn}
 }
 
 # device table
@@ -204,6 +206,15 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc cut {kind x y} {
     rect $kind [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# metal2 to metal4 for the upper row's wires into the channel, its pads long enough for
+# the minimum area
+proc stack {x y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.6}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.6}]
+    cut via2 $x $y
+    cut via3 $x $y
 }
 
 # one generated cell for each size, measured once
@@ -262,12 +273,13 @@ set n_top [expr {$rail_top + 1.2 + $n_height}]
 set track_base [expr {$n_top + 1.0}]
 set track_pitch 0.55
 set track_count [llength $tracks]
-set p_bottom [expr {$track_base + $track_pitch * ($track_count - 1) + 1.0}]
+set p_bottom [expr {$track_base + $track_pitch * ($track_count - 1) + 1.5}]
 set ntap_y [expr {$p_bottom + $p_height + 1.2}]
 
 # placement and terminal columns
 set stubs {}
-set x $margin
+set x(n) $margin
+set x(p) $margin
 set placed {}
 foreach entry $order {
     if {[info exists members($entry)]} {
@@ -277,13 +289,17 @@ foreach entry $order {
     }
 }
 foreach name $placed {
+    if {$name eq "|"} {
+        set x(n) [set x(p) [expr {max($x(n), $x(p))}]]
+        continue
+    }
     lassign $device($name) type drain gate source width length fingers
     set key [generate $type [expr {$width / $fingers}] $length $fingers]
     lassign $extent_of($key) dx1 dy1 dx2 dy2 mx1 my1 mx2 my2 gx1 gy1 gx2 gy2
     set first [expr {$mx1 + 0.1}]
     set pitch [expr {($mx2 - $mx1 - 0.2) / $fingers}]
     set mid_gate [expr {$fingers == 1 && $length >= 0.8}]
-    set x0 [expr {$x - $first}]
+    set x0 [expr {$x($type) - $first}]
     if {$type eq "n"} {
         set y0 [expr {$n_top - $dy2}]
     } else {
@@ -309,12 +325,18 @@ foreach name $placed {
             set top [expr {min($y0 + $my2 - 0.05, $gate_y - 0.29)}]
             rect metal1 [expr {$xc - 0.13}] [expr {$top - 0.5}] [expr {$xc + 0.13}] $top
             set from [expr {($net eq "vss") ? $y0 + $my1 + 0.05 : $y0 + $my2 - 0.05}]
+            lappend stubs [list $net $xc [list $from] metal2]
         } else {
             set bottom [expr {max($y0 + $my1 + 0.05, $gate_y + 0.29)}]
             rect metal1 [expr {$xc - 0.13}] $bottom [expr {$xc + 0.13}] [expr {$bottom + 0.5}]
-            set from [expr {($net eq "vdd") ? $y0 + $my2 - 0.05 : $y0 + $my1 + 0.05}]
+            if {$net eq "vdd"} {
+                lappend stubs [list $net $xc [list [expr {$y0 + $my2 - 0.05}]] metal2]
+            } else {
+                set stack [expr {$y0 + $my1 + min(0.25, ($my2 - $my1) / 2.0)}]
+                stack $xc $stack
+                lappend stubs [list $net $xc [list [expr {$stack - 0.15}] [expr {$stack + 0.15}]] metal4]
+            }
         }
-        lappend stubs [list $net $xc [list $from]]
     }
     set last [expr {$x0 + $first + $fingers * $pitch}]
 
@@ -342,10 +364,17 @@ foreach name $placed {
     cut via1 $gate_x $gate_y
     set nets $gate
     if {$name eq $center_unit} {lappend nets fine}
-    lappend stubs [list $nets $gate_x [list [expr {$gate_y - 0.15}] [expr {$gate_y + 0.15}]]]
-    set x [expr {$right + 0.6}]
+    if {$type eq "n"} {
+        lappend stubs [list $nets $gate_x [list [expr {$gate_y - 0.15}] [expr {$gate_y + 0.15}]] metal2]
+    } else {
+        set stack [expr {$gate_y - 0.4}]
+        rect metal2 [expr {$gate_x - 0.1}] [expr {$stack - 0.15}] [expr {$gate_x + 0.1}] [expr {$gate_y + 0.15}]
+        stack $gate_x $stack
+        lappend stubs [list $nets $gate_x [list [expr {$stack - 0.15}] [expr {$stack + 0.15}]] metal4]
+    }
+    set x($type) [expr {$right + 0.6}]
 }
-set width [expr {$x + $margin}]
+set width [expr {max($x(n), $x(p)) + $margin}]
 
 # track of each net, and the reach of each net along it
 set track_y(vss) -
@@ -367,6 +396,11 @@ foreach stub $stubs {
         set reach($net) [list [expr {min($lo, $xc)}] [expr {max($hi, $xc)}]]
     }
 }
+# a net on one column still needs a track of the minimum metal3 area
+foreach net [array names reach] {
+    lassign $reach($net) lo hi
+    if {$hi - $lo < 0.4} {set reach($net) [list $lo [expr {$lo + 0.4}]]}
+}
 foreach line $tracks {
     set last -1e9
     foreach net $line {
@@ -383,20 +417,24 @@ foreach net [array names reach] {
     rect metal3 [expr {$lo - 0.15}] [expr {$y - 0.15}] [expr {$hi + 0.15}] [expr {$y + 0.15}]
 }
 
-# stubs on metal2, the supplies to their rails
+# stubs, the supplies to their rails; the lower row's on metal2 and the upper row's on metal4
 set vss_tap 0.35
 set vss_via 0.85
 set vdd_tap [expr {$ntap_y + 0.2}]
 set vdd_via [expr {$ntap_y - 0.3}]
 foreach stub $stubs {
-    lassign $stub nets xc from
+    lassign $stub nets xc from layer
+    set down [expr {$layer eq "metal2" ? "via2" : "via3"}]
     set ends $from
     foreach net $nets {
         switch $net {
             vss {
-                lappend ends [expr {$vss_tap - 0.15}]
-                cut via1 $xc $vss_tap
-                cut via2 $xc $vss_via
+                lappend ends [expr {$vss_via - 0.15}]
+                cut $down $xc $vss_via
+                if {$layer eq "metal2"} {
+                    lappend ends [expr {$vss_tap - 0.15}]
+                    cut via1 $xc $vss_tap
+                }
             }
             vdd {
                 lappend ends [expr {$vdd_tap + 0.15}]
@@ -406,11 +444,11 @@ foreach stub $stubs {
             default {
                 set y $track_y($net)
                 lappend ends [expr {$y - 0.15}] [expr {$y + 0.15}]
-                cut via2 $xc $y
+                cut $down $xc $y
             }
         }
     }
-    rect metal2 [expr {$xc - 0.1}] [::tcl::mathfunc::min {*}$ends] [expr {$xc + 0.1}] [::tcl::mathfunc::max {*}$ends]
+    rect $layer [expr {$xc - 0.1}] [::tcl::mathfunc::min {*}$ends] [expr {$xc + 0.1}] [::tcl::mathfunc::max {*}$ends]
 }
 
 # wells, taps and supply rails
