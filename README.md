@@ -64,6 +64,27 @@ The steering latch is drawn with the PDK's Magic device generators (signoff/stee
 
 ![steering latch layout](doc/steer_latch_layout.png)
 
+### Drawn DTC
+
+The DTC is drawn on the same generators (signoff/dtc.toml). Every NMOS sits in a lower row and every PMOS in an upper row, at one column each and with the two rows sharing the columns. Each source, drain and gate runs straight into a channel of 19 metal3 tracks between the rows, on metal2 from the lower row and on metal4 from the upper row, and the supplies go to metal3 rails outside the rows. The varactor bank is one row of 31 units of one finger, with a grounded dummy unit at each end. The bits are interleaved in the order 4 3 4 2 4 3 4 1 ... 4, so that every bit is centred on the middle unit (bit 0). The unit gates share one metal3 strap over the bank, and that strap meets the rest of `fine` only through the middle unit's gate wire. The two starving devices are drawn as four single fingers in the order xmst0, xmst1, xmst1, xmst0. Its row is the fine span of the drawn DTC alone, on the idle DLL's own DTC bias, into the schematic steering latch, driver and PA gate, from the `signoff run` of signoff/dtc.toml on commit ecc3546.
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| dtc_span, code 31 against code 0 (ps, 293.6 to 311.8) | 313.4 | 289.6 | 299.8 |
+| delay from tap_lo to setb at code 0 (ps) | 767.9 | 1235.3 | 550.9 |
+| span of the first firing after the code change (ps) | 292.9 | 118.0 | 284.1 |
+
+The same bench on the DTC's schematic gave a span of 312.6 ps, a delay of 418.6 ps at code 0 and a first firing after the change of 311.2 ps at typ. The drawn DTC thus misses the span at typ and slow_cold, nearly doubles the base delay, and at slow_cold has not taken the new fine code by the next firing (see the failure note on the DTC's wiring).
+
+| figure | value |
+|---|---|
+| area (bounding box) | 6965 um2 (188.0 by 37.0 um) |
+| wiring capacitance, all nets | 692 fF |
+| wiring capacitance on fine | 50.3 fF, of which 19.1 fF to fine4_b and 13.6 fF to vss |
+| DRC (KLayout deck of the PDK), LVS | clean, 138 devices and 16 ports match |
+
+![DTC layout](doc/dtc_layout.png)
+
 The increment ramp at typ, from the ramp bench's own run of the same netlist (`signoff sim` with make typ's settings on commit 9ba408f), is plotted below: the toggle error of every edge against its target.
 
 ![toggle errors of the increment ramp at typ](doc/ramp_typ.png)
@@ -75,7 +96,7 @@ The increment ramp at typ, from the ramp bench's own run of the same netlist (`s
 
 make check is the test command, which CI runs. It builds the solver's co-simulation library, runs the project's own tests and then `signoff run` on each configuration in signoff/. make typ runs the increment ramp on the whole front end at typical and plots its toggle errors into doc/ramp_typ.png.
 
-`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make layout draws the steering latch in batch Magic into build/layout/steer_latch.gds, and make check runs it before signoff. make layout_plot redraws doc/steer_latch_layout.png from that GDS. make mc runs the mismatch benches of the line and the DCDL over 64 fixed-seed samples at typ on two cores, outside CI, and writes the mismatch report in doc from them. make model and make aclr are not written yet, and the DTC is not drawn yet. signoff/pending lists them.
+`make corners` runs every bench at every corner, the relock run included, and records each run's log under runs/ (runs/failed.txt lists the runs that failed). make layout draws the steering latch and the DTC in batch Magic into build/layout/steer_latch.gds and build/layout/dtc.gds, and make check runs it before signoff. make layout_plot redraws doc/steer_latch_layout.png and doc/dtc_layout.png from those GDS files. make mc runs the mismatch benches of the line and the DCDL over 64 fixed-seed samples at typ on two cores, outside CI, and writes the mismatch report in doc from them. make model and make aclr are not written yet, and signoff/pending lists them. The DTC is drawn, but the models configuration still simulates its schematic.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification from the project's benches. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of rows, cells and faults that are not met or not built yet, each with its reason.
 
