@@ -377,8 +377,6 @@ foreach name $placed {
 set width [expr {max($x(n), $x(p)) + $margin}]
 
 # track of each net, and the reach of each net along it
-set track_y(vss) -
-set track_y(vdd) -
 set i 0
 foreach line $tracks {
     foreach net $line {
@@ -396,6 +394,7 @@ foreach stub $stubs {
         set reach($net) [list [expr {min($lo, $xc)}] [expr {max($hi, $xc)}]]
     }
 }
+
 # a net on one column still needs a track of the minimum metal3 area
 foreach net [array names reach] {
     lassign $reach($net) lo hi
@@ -470,6 +469,7 @@ proc pin {name layer x y} {
 foreach net {tap_lo tap_hi c0 c1 c2 c3 c4 c5 c6 c7 vn setb rst} {
     pin $net metal3 [lindex $reach($net) 0] $track_y($net)
 }
+# vp drives no device in the cell, so its pin is a piece of metal on its own
 set vp_y $track_base
 rect metal3 0.5 [expr {$vp_y - 0.15}] 1.2 [expr {$vp_y + 0.15}]
 pin vp metal3 0.85 $vp_y

@@ -43,7 +43,7 @@ Figures from the signoff run of `.ci/run` on a clean clone of a commit whose net
 | relock_pulse (cycles) | 200 | 0 | - | - | met |
 | relock_cycle (cycles) | 200 | 70 | - | - | met |
 
-The preset rows hold the line delay at the first measured frame within 0.5 LSB. preset_ramp, preset_inl, preset_heal and preset_dll_step are met at every corner they run, and preset_carrier at typ and fast_hot. The carrier's slow_cold run has no figure because one preset search step lost its operating point, and signoff voids a run with any ngspice error. The rows of the model, the solver's flow and the drawn DTC have no bench yet. The failure notes in doc/failures describe each miss, doc/corners.md the crossed corners and doc/mismatch.md the 64-sample mismatch run.
+The preset rows hold the line delay at the first measured frame within 0.5 LSB. preset_ramp, preset_inl, preset_heal and preset_dll_step are met at every corner they run, and preset_carrier at typ and fast_hot. The carrier's slow_cold run has no figure because one preset search step lost its operating point, and signoff voids a run with any ngspice error. The rows of the model and the solver's flow have no bench yet, and dtc_area has no figure until the models configuration takes the DTC's layout. The failure notes in doc/failures describe each miss, doc/corners.md the crossed corners and doc/mismatch.md the 64-sample mismatch run.
 
 ### Drawn steering latch
 
