@@ -140,25 +140,32 @@ set order {
 
 # routing tracks in the channel between the rows, bottom up, nets sharing a track in x order
 set tracks {
-    {xlatch5.store c6 xlatch7.store k5 use_lo_b tail fine_bank edge_b tail_w level mid_go_s mid_go_r sn1 rp1}
-    {c5 k5_b use_hi_b fine width_b setb rst}
-    {xlatch6.store c7 mid_lo mid_hi c4 fine4_b p}
-    {open lo_r pick edge dead go_r_b}
-    {e_b foot1 pb}
-    {open_b hi_r go_s}
-    {use_lo}
-    {use_hi}
-    {xlatch4.store c3 fine3_b}
-    {xlatch3.store c2 fine2_b}
-    {xlatch2.store c1 fine1_b}
-    {xlatch1.store c0 fine0_b}
-    {xlatch0.store lo_b ret_g}
-    {tap_lo tap_hi mid_closed open_a}
+    {open_b ret_g fine_bank pb}
+    {xlatch5.store c6 xlatch7.store mid_lo mid_hi xlatch4.store c3 xlatch2.store c1 xlatch0.store tap_lo lo fine width_b sn1 rp1}
+    {open hi_r tail p rst}
+    {c5 xlatch6.store c7 k5 c4 xlatch3.store c2 xlatch1.store c0 tap_hi hi foot1 dead go_r_b}
+    {closed lo_r edge_b tail_w level go_s}
+    {lo_b pick mid_go_s mid_go_r setb}
+    {mid_closed open_a edge}
     {hi_b}
-    {closed}
-    {lo}
+    {vn}
+}
+
+# tracks under the lower row, top down, for the latch outputs and their decode, which are
+# static while a tap is high. Taking them out of the channel keeps the wires between the
+# rows short. They lie just under the longest lower row device that reaches them.
+set far_tracks {
     {level_b}
-    {hi vn}
+    {k5_b fine4_b}
+    {fine3_b}
+    {fine2_b}
+    {fine1_b}
+    {fine0_b}
+    {e_b}
+    {use_lo}
+    {use_lo_b}
+    {use_hi}
+    {use_hi_b}
 }
 
 # device table
@@ -270,11 +277,38 @@ foreach name [array names device] {
 set margin 2.0
 set rail_top 1.1
 set n_top [expr {$rail_top + 1.2 + $n_height}]
-set track_base [expr {$n_top + 1.0}]
+set track_base [expr {$n_top + 0.75}]
 set track_pitch 0.55
 set track_count [llength $tracks]
-set p_bottom [expr {$track_base + $track_pitch * ($track_count - 1) + 1.5}]
+set p_bottom [expr {$track_base + $track_pitch * ($track_count - 1) + 1.25}]
 set ntap_y [expr {$p_bottom + $p_height + 1.2}]
+
+# track of each net
+set i 0
+foreach line $tracks {
+    foreach net $line {
+        set track_y($net) [expr {$track_base + $track_pitch * $i}]
+    }
+    incr i
+}
+foreach net [concat {*}$far_tracks] {set far($net) 1}
+set far_reach 0
+foreach name [array names device] {
+    lassign $device($name) type drain gate source width length fingers
+    foreach net [list $drain $gate $source] {
+        if {$type eq "n" && [info exists far($net)]} {
+            set far_reach [expr {max($far_reach, $width / $fingers)}]
+        }
+    }
+}
+set far_top [expr {$n_top - $far_reach - 0.6}]
+set i 0
+foreach line $far_tracks {
+    foreach net $line {
+        set track_y($net) [expr {$far_top - $track_pitch * $i}]
+    }
+    incr i
+}
 
 # placement and terminal columns
 set stubs {}
@@ -324,7 +358,11 @@ foreach name $placed {
         if {$type eq "n"} {
             set top [expr {min($y0 + $my2 - 0.05, $gate_y - 0.29)}]
             rect metal1 [expr {$xc - 0.13}] [expr {$top - 0.5}] [expr {$xc + 0.13}] $top
-            set from [expr {($net eq "vss") ? $y0 + $my1 + 0.05 : $y0 + $my2 - 0.05}]
+            if {$net eq "vss" || [info exists far($net)]} {
+                set from [expr {$y0 + $my1 + 0.05}]
+            } else {
+                set from [expr {$y0 + $my2 - 0.05}]
+            }
             lappend stubs [list $net $xc [list $from] metal2]
         } else {
             set bottom [expr {max($y0 + $my1 + 0.05, $gate_y + 0.29)}]
@@ -376,14 +414,7 @@ foreach name $placed {
 }
 set width [expr {max($x(n), $x(p)) + $margin}]
 
-# track of each net, and the reach of each net along it
-set i 0
-foreach line $tracks {
-    foreach net $line {
-        set track_y($net) [expr {$track_base + $track_pitch * $i}]
-    }
-    incr i
-}
+# reach of each net along its track
 foreach stub $stubs {
     lassign $stub nets xc
     foreach net $nets {
@@ -400,7 +431,7 @@ foreach net [array names reach] {
     lassign $reach($net) lo hi
     if {$hi - $lo < 0.4} {set reach($net) [list $lo [expr {$lo + 0.4}]]}
 }
-foreach line $tracks {
+foreach line [concat $tracks $far_tracks] {
     set last -1e9
     foreach net $line {
         lassign $reach($net) lo hi
