@@ -69,7 +69,7 @@ layout_plot: layout
 	  view.max_hier(); view.zoom_fit(); view.save_image('doc/steer_latch_layout.png', 960, 520)"
 	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
 	  view.load_layout('build/layout/dtc.gds'); view.load_layer_props('$(KIT_LAYERS)'); \
-	  view.max_hier(); view.zoom_fit(); view.save_image('doc/dtc_layout.png', 1100, 240)"
+	  view.max_hier(); view.zoom_fit(); view.save_image('doc/dtc_layout.png', 1100, 220)"
 
 check: test layout
 	for config in $(CONFIGS); do \

@@ -1,6 +1,6 @@
 dtc_span: drawn dtc alone, fine span from code 0 to code 31 on the dll's own bias
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .include $ROOT/cells/dll.sp
 .include $ROOT/cells/steer_latch.sp
@@ -83,8 +83,8 @@ rc6 s6 c6 1k
 rc7 s7 c7 1k
 
 xdtc tap_lo tap_hi c0 c1 c2 c3 c4 c5 c6 c7 vn vp setb rst vdd 0 dtc
-* code latches set to frame 0's word on their low nodes, because the drawn cell's operating
-* point failed at slow_cold with the latches left free
+* the code latches start at frame 0's word, set on their low nodes, and the options set klu,
+* because without both the vp search lost its operating point at slow_cold
 .ic v(xdtc.xlatch0.store)=0 v(xdtc.xlatch1.store)=0 v(xdtc.xlatch2.store)=0 v(xdtc.xlatch3.store)=0
 .ic v(xdtc.xlatch4.store)=0 v(xdtc.xlatch5.store)=0 v(xdtc.level_b)=0 v(xdtc.e_b)=0
 
