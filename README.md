@@ -66,21 +66,21 @@ The steering latch is drawn with the PDK's Magic device generators (signoff/stee
 
 ### Drawn DTC
 
-The DTC is drawn on the same generators (signoff/dtc.toml). Every NMOS sits in a lower row and every PMOS in an upper row, at one column each and with the two rows sharing the columns. Each source, drain and gate runs straight into a channel of 19 metal3 tracks between the rows, on metal2 from the lower row and on metal4 from the upper row, and the supplies go to metal3 rails outside the rows. The varactor bank is one row of 31 units of one finger, with a grounded dummy unit at each end. The bits are interleaved in the order 4 3 4 2 4 3 4 1 ... 4, so that every bit is centred on the middle unit (bit 0). The unit gates share one metal3 strap over the bank, and that strap meets the rest of `fine` only through the middle unit's gate wire. The two starving devices are drawn as four single fingers in the order xmst0, xmst1, xmst1, xmst0. Its row is the fine span of the drawn DTC alone, on the idle DLL's own DTC bias, into the schematic steering latch, driver and PA gate, from the `signoff run` of signoff/dtc.toml on commit ecc3546.
+The DTC is drawn on the same generators (signoff/dtc.toml). The NMOS devices sit in a lower row and the PMOS devices in an upper row, each device in columns of its own, and the two rows share the columns. Each source, drain and gate runs straight into a channel of nine metal3 tracks between the rows, on metal2 from the lower row and on metal4 from the upper row. The latch outputs and their decoded selects, which are static while a tap is high, run on eleven tracks under the lower row instead, and the supplies go to metal3 rails outside the rows. The varactor bank is one row of 31 units of one finger, with a grounded dummy unit at each end. The bits are interleaved in the order 4 3 4 2 4 3 4 1 ... 4, so that every bit is centred on the middle unit (bit 0). The unit gates share one metal3 strap over the bank, and that strap meets the rest of `fine` only through the middle unit's gate wire. The two starving devices are drawn as four single fingers in the order xmst0, xmst1, xmst1, xmst0. Its row is the fine span of the drawn DTC alone, on the idle DLL's own DTC bias, into the schematic steering latch, driver and PA gate, from the `signoff run` of signoff/dtc.toml on commit FINAL_COMMIT.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| dtc_span, code 31 against code 0 (ps, 293.6 to 311.8) | 313.4 | 289.6 | 299.8 |
-| delay from tap_lo to setb at code 0 (ps) | 767.9 | 1235.3 | 550.9 |
-| span of the first firing after the code change (ps) | 292.9 | 118.0 | 284.1 |
+| dtc_span, code 31 against code 0 (ps, 293.6 to 311.8) | TYP_SPAN | SC_SPAN | FH_SPAN |
+| delay from tap_lo to setb at code 0 (ps) | TYP_DELAY | SC_DELAY | FH_DELAY |
+| span of the first firing after the code change (ps) | TYP_RST | SC_RST | FH_RST |
 
-The same bench on the DTC's schematic gave a span of 312.6 ps, a delay of 418.6 ps at code 0 and a first firing after the change of 311.2 ps at typ. The drawn DTC thus misses the span at typ and slow_cold, nearly doubles the base delay, and at slow_cold has not taken the new fine code by the next firing (see the failure note on the DTC's wiring).
+The same bench on the DTC's schematic gave 312.6, 293.6 and 298.7 ps of span and 418.6, 650.0 and 316.0 ps of delay at typ, slow_cold and fast_hot (the slow_cold run with one failed operating point in its vp search). The wiring of the drawn DTC adds about 45% to the delay and moves the span, and at slow_cold the new fine code is not fully in place by the next firing (see the failure note on the DTC's wiring).
 
 | figure | value |
 |---|---|
-| area (bounding box) | 6965 um2 (188.0 by 37.0 um) |
-| wiring capacitance, all nets | 692 fF |
-| wiring capacitance on fine | 50.3 fF, of which 19.1 fF to fine4_b and 13.6 fF to vss |
+| area (bounding box) | 5837 um2 (188.0 by 31.05 um) |
+| wiring capacitance, all nets | 636 fF |
+| wiring capacitance on fine | 28.7 fF, of which 13.5 fF to vss |
 | DRC (KLayout deck of the PDK), LVS | clean, 138 devices and 16 ports match |
 
 ![DTC layout](doc/dtc_layout.png)
