@@ -94,19 +94,20 @@ xmst0 tail vn foot1 vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.3
 xmst1 foot1 vn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
 * varactor bank, binary by fingers of one unit, the unit about a sixteenth of a line node
-* unit width sets the span between typ (long) and fast_hot (short)
+* unit width centres the span between typ (long) and slow_cold and fast_hot (short)
 * sources and drains at ground for a bit of 1, so the channel is inverted over the falling swing
-xvar0 fine0_b fine fine0_b vss sg13_lv_nmos w=0.614u l=1u ng=1 as=0.2088p ad=0.2088p ps=1.908u pd=1.908u
-xvar1 fine1_b fine fine1_b vss sg13_lv_nmos w=1.228u l=1u ng=2 as=0.4175p ad=0.2333p ps=3.816u pd=1.988u
-xvar2 fine2_b fine fine2_b vss sg13_lv_nmos w=2.456u l=1u ng=4 as=0.6508p ad=0.4666p ps=5.804u pd=3.976u
-xvar3 fine3_b fine fine3_b vss sg13_lv_nmos w=4.912u l=1u ng=8 as=1.117p ad=0.9333p ps=9.78u pd=7.952u
-xvar4 fine4_b fine fine4_b vss sg13_lv_nmos w=9.824u l=1u ng=16 as=2.051p ad=1.867p ps=17.73u pd=15.9u
+xvar0 fine0_b fine fine0_b vss sg13_lv_nmos w=0.62u l=1u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u
+xvar1 fine1_b fine fine1_b vss sg13_lv_nmos w=1.24u l=1u ng=2 as=0.4216p ad=0.2356p ps=3.84u pd=2u
+xvar2 fine2_b fine fine2_b vss sg13_lv_nmos w=2.48u l=1u ng=4 as=0.6572p ad=0.4712p ps=5.84u pd=4u
+xvar3 fine3_b fine fine3_b vss sg13_lv_nmos w=4.96u l=1u ng=8 as=1.128p ad=0.9424p ps=9.84u pd=8u
+xvar4 fine4_b fine fine4_b vss sg13_lv_nmos w=9.92u l=1u ng=16 as=2.071p ad=1.885p ps=17.84u pd=16u
 
 * edge sense
-* pmos three times the nmos: with 5u the trip stayed near vdd - |vtp| and the span came out
-* 7% short at fast_hot, with 2u it was 7% short at slow_cold
+* pmos 3.5 times the nmos: with 5u the trip stayed near vdd - |vtp| and the span came out
+* 7% short at fast_hot, with 2u it was 7% short at slow_cold, and 3.5u gives the least spread
+* of the three corners
 xmsen edge fine vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsep edge fine vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmsep edge fine vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * phase splitter
 * p is edge through two inverters and pb is edge through an inverter and an always-on pass gate.

@@ -96,3 +96,17 @@ The design was not adopted, because it missed the span at every corner, raised t
 ## Still open
 
 The scratch figures suggest a rising node that carries both PMOS and NMOS varactors in about three to one width, and no bank on the falling node, for which a linear fit of the scratch spans gives every corner within 1.6% of the others. That is not yet simulated. Both DTCs in bias_kick share one vpd, which is held only by a small diode and its decoupling. It is the likely source of the larger kick, but this run did not separate it from vn. The base delay needs smaller switches on both nodes or one timed node fewer, and the pulse path's set and reset balance has to be redone against the new `edge`.
+
+## Third attempt: sense ratio 3.5 and the unit recentred
+
+The sense PMOS was widened from 3 um to 3.5 um, which the scratch table above puts between the spread of typ and fast_hot (large at 2 um) and that of slow_cold (large at 5 um). With the unit still at 0.614 um, bench dtc_block gave 307.2 ps at typ and 291.7 ps at fast_hot, and 293.2 ps at slow_cold (signoff sim of this cell at each corner). The spread between the three corners fell from 6.4% to 5.3%. The unit was then set to 0.62 um to centre the span, and bench dtc_block gives:
+
+| corner | span_ps | path_skew_ps | change_error_ps | history_ps |
+|---|---|---|---|---|
+| typ | 310.0 | 1.43 | -1.79 | 2.01 |
+| slow_cold | 295.9 | -5.37 | -2.23 | 1.69 |
+| fast_hot | 294.5 | -1.25 | -2.12 | 2.56 |
+
+The fine span is now within 3% of 302.7 ps at the three locked corners, with about 2 ps of margin at each end. The crossed-corner term is unchanged in kind, so sf and fs stay outside (see the crossed corners in the corners document).
+
+With the 3.5 um sense, the search's first run of dtc_block at slow_cold lost its operating point with the default solver (also with itl1=500 and with gminsteps=0), and converged with KLU alone, which the bench now uses.
