@@ -454,6 +454,10 @@ cc22pa c22t 0 200f
 xh22 c22o c22i switching_point
 
 .control
+* the transient runs use klu, which must be chosen again after every reset. With the default
+* solver the operating point of the pull run below fell back to a transient start, which drops
+* every .ic, and the line came up in the wrong state. .noise needs the default solver.
+option klu
 set period = 2.5e-9
 
 * Results live in the const plot. A vector first made after an analysis would belong to that
@@ -552,6 +556,7 @@ while searching
       end
       alterparam vpreset = $&next_vp
       reset
+      option klu
       let run = run + 1
     end
   end
@@ -580,6 +585,7 @@ if partner < 0
   let next_vp = nominal_vp + 1e-3
   alterparam vpreset = $&next_vp
   reset
+  option klu
   tran 5p 5.4n
   let out_s = 0
   meas tran clock_s when v(clk_ref)=$half rise=1
@@ -596,10 +602,11 @@ if partner < 0
 end
 
 * Slopes split at tap 7: the line sees vp and vnl, the dtc vn. vnl and vn are pulled up through
-* 300 kohm together.
+* 200 kohm together, about 7 mV. With 300 kohm the operating point failed at slow_cold.
 alterparam vpreset = $&nominal_vp
-alterparam pull = 300k
+alterparam pull = 200k
 reset
+option klu
 tran 5p 5.4n
 let out_s = 0
 meas tran clock_s when v(clk_ref)=$half rise=1
@@ -624,6 +631,7 @@ let vp_slope = (line_rest + dtc_rest) / (search_vp[partner] - nominal_vp)
 alterparam pull = 1e12
 alterparam force = 100
 alterparam outputs_on = 0
+option sparse
 reset
 op
 let vctrl_offset = v(xdll.vctrl) - nominal_vp

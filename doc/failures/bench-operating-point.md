@@ -11,3 +11,7 @@ ngspice drops every .ic value when it falls back to a transient operating point,
 ## Fix
 
 carrier and ramp set each register slave latch with .ic (every output low at the start), after which gmin stepping converges in about 15 s. inl and heal set gminsteps=0, so that source stepping runs at once and finds the operating point in about 8 s. A 0.86 pF cap_cmim on vp had the same effect as the register latches and was replaced by a MOS capacitor (see the note on the DLL's vp load).
+
+## The jitter bench's pull run
+
+After the DTC's sense PMOS went to 3.5 um and its varactor unit to 0.62 um (commit 7341ad5), the jitter bench at typ gave no figure. Its run with vnl and vn pulled up through 300 kohm fell back to a transient operating point, which dropped the .ic values, and the line did not switch in the 5.4 ns window (signoff sim at typ). gminsteps=0 made the first run of the search fail as well. With KLU chosen in the control section (again after every reset, which restores the default solver, and the default solver put back before .noise, which KLU does not support) typ gave 1.72 ps, but the 300 kohm pull run still lost its operating point at slow_cold. With a 200 kohm pull and KLU the bench gives 1.71 ps at typ and 1.32 ps at slow_cold, and with 600 kohm 1.73 ps and 1.32 ps (signoff sim runs of copies of the deck on the cells of commit 7341ad5). The deck uses 200 kohm, which moves vnl and vn by about 7 mV. The outcome at one pull value is a matter of where Newton's iteration lands, so a change of the cells can bring the failure back.
