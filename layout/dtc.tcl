@@ -119,8 +119,8 @@ set latch_keep_l 1
 # varactor units by bit, a common centroid on bit 0, with a grounded dummy at each end
 set bank {dummy 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 dummy}
 
-# placement, left to right, n devices in the lower row and p devices in the upper;
-# a bar starts both rows at the same place
+# placement, left to right, with n devices in the lower row and p devices in the upper.
+# A bar starts both rows at the same place.
 set order {
     xlatch5 xlatch6 xlatch7 |
     xmk5n xmk5p xmlo1n xmlo1p xmlo2n xmlo2p xmlo3n xmlo3p
