@@ -256,13 +256,13 @@ xc11r c11f c11i vddc vddc sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.
 xc11a c11f c11t c11tail 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc11s0 c11tail cvn c11foot 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xc11s1 c11foot cvn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xc11v0 0 c11f 0 0 sg13_lv_nmos w=0.62u l=1u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u
-xc11v1 0 c11f 0 0 sg13_lv_nmos w=1.24u l=1u ng=2 as=0.4216p ad=0.2356p ps=3.84u pd=2u
-xc11v2 0 c11f 0 0 sg13_lv_nmos w=2.48u l=1u ng=4 as=0.6572p ad=0.4712p ps=5.84u pd=4u
-xc11v3 0 c11f 0 0 sg13_lv_nmos w=4.96u l=1u ng=8 as=1.128p ad=0.9424p ps=9.84u pd=8u
-xc11v4 0 c11f 0 0 sg13_lv_nmos w=9.92u l=1u ng=16 as=2.071p ad=1.885p ps=17.84u pd=16u
+xc11v0 0 c11f 0 0 sg13_lv_nmos w=0.611u l=1u ng=1 as=0.2077p ad=0.2077p ps=1.902u pd=1.902u
+xc11v1 0 c11f 0 0 sg13_lv_nmos w=1.222u l=1u ng=2 as=0.4155p ad=0.2322p ps=3.804u pd=1.982u
+xc11v2 0 c11f 0 0 sg13_lv_nmos w=2.444u l=1u ng=4 as=0.6477p ad=0.4644p ps=5.786u pd=3.964u
+xc11v3 0 c11f 0 0 sg13_lv_nmos w=4.888u l=1u ng=8 as=1.112p ad=0.9287p ps=9.75u pd=7.928u
+xc11v4 0 c11f 0 0 sg13_lv_nmos w=9.776u l=1u ng=16 as=2.041p ad=1.857p ps=17.68u pd=15.86u
 xc11en c11e c11f 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc11ep c11e c11f vddc vddc sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xc11ep c11e c11f vddc vddc sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xh11 c11f c11i switching_point
 
 * dcdl node (fine) at code 31: return device, switch, starving stack, varactor bank,
@@ -271,18 +271,18 @@ xc12r c12t c12i vddc vddc sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.
 xc12a c12t c12i c12tail 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xc12s0 c12tail cvn c12foot 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xc12s1 c12foot cvn 0 0 sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xc12v0 0 c12t 0 0 sg13_lv_nmos w=0.62u l=1u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u
-xc12v1 0 c12t 0 0 sg13_lv_nmos w=1.24u l=1u ng=2 as=0.4216p ad=0.2356p ps=3.84u pd=2u
-xc12v2 0 c12t 0 0 sg13_lv_nmos w=2.48u l=1u ng=4 as=0.6572p ad=0.4712p ps=5.84u pd=4u
-xc12v3 0 c12t 0 0 sg13_lv_nmos w=4.96u l=1u ng=8 as=1.128p ad=0.9424p ps=9.84u pd=8u
-xc12v4 0 c12t 0 0 sg13_lv_nmos w=9.92u l=1u ng=16 as=2.071p ad=1.885p ps=17.84u pd=16u
+xc12v0 0 c12t 0 0 sg13_lv_nmos w=0.611u l=1u ng=1 as=0.2077p ad=0.2077p ps=1.902u pd=1.902u
+xc12v1 0 c12t 0 0 sg13_lv_nmos w=1.222u l=1u ng=2 as=0.4155p ad=0.2322p ps=3.804u pd=1.982u
+xc12v2 0 c12t 0 0 sg13_lv_nmos w=2.444u l=1u ng=4 as=0.6477p ad=0.4644p ps=5.786u pd=3.964u
+xc12v3 0 c12t 0 0 sg13_lv_nmos w=4.888u l=1u ng=8 as=1.112p ad=0.9287p ps=9.75u pd=7.928u
+xc12v4 0 c12t 0 0 sg13_lv_nmos w=9.776u l=1u ng=16 as=2.041p ad=1.857p ps=17.68u pd=15.86u
 xc12en c12o c12t 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc12ep c12o c12t vddc vddc sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xc12ep c12o c12t vddc vddc sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xh12 c12t c12i switching_point
 
 * edge sense (edge) into the edge_b inverter
 xc13n c13t c13i 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc13p c13t c13i vddc vddc sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xc13p c13t c13i vddc vddc sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 xc13bn c13b c13t 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xc13bp c13b c13t vddc vddc sg13_lv_pmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xh13 c13t c13i switching_point

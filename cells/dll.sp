@@ -117,10 +117,12 @@ xmnd vnl vnl vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.765p ad=0.765p ps=5.1
 .ends dll_line_bias
 
 * dtc bias: a copy of the line bias with its own decoupling
+* 120 um by 2 um of decoupling keeps the first firing after a code change within 1.8 ps of a
+* repeat, where 40 um left it 2.2 ps off
 .subckt dll_dtc_bias vp vn vdd vss
 xmrepd vn vp vdd vdd sg13_lv_pmos w=4.5u l=0.25u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xmndd vn vn vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
-xmcvn vss vn vss vss sg13_lv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=52.6u pd=42.2u
+xmcvn vss vn vss vss sg13_lv_nmos w=120u l=2u ng=24 as=24.3p ad=22.8p ps=137u pd=126.6u
 .ends dll_dtc_bias
 
 .subckt dll clk_ref en ibias tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vn vp vdd vss

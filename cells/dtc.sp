@@ -96,18 +96,18 @@ xmst1 foot1 vn vss vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36
 * varactor bank, binary by fingers of one unit, the unit about a sixteenth of a line node
 * unit width centres the span between typ (long) and slow_cold and fast_hot (short)
 * sources and drains at ground for a bit of 1, so the channel is inverted over the falling swing
-xvar0 fine0_b fine fine0_b vss sg13_lv_nmos w=0.62u l=1u ng=1 as=0.2108p ad=0.2108p ps=1.92u pd=1.92u
-xvar1 fine1_b fine fine1_b vss sg13_lv_nmos w=1.24u l=1u ng=2 as=0.4216p ad=0.2356p ps=3.84u pd=2u
-xvar2 fine2_b fine fine2_b vss sg13_lv_nmos w=2.48u l=1u ng=4 as=0.6572p ad=0.4712p ps=5.84u pd=4u
-xvar3 fine3_b fine fine3_b vss sg13_lv_nmos w=4.96u l=1u ng=8 as=1.128p ad=0.9424p ps=9.84u pd=8u
-xvar4 fine4_b fine fine4_b vss sg13_lv_nmos w=9.92u l=1u ng=16 as=2.071p ad=1.885p ps=17.84u pd=16u
+xvar0 fine0_b fine fine0_b vss sg13_lv_nmos w=0.611u l=1u ng=1 as=0.2077p ad=0.2077p ps=1.902u pd=1.902u
+xvar1 fine1_b fine fine1_b vss sg13_lv_nmos w=1.222u l=1u ng=2 as=0.4155p ad=0.2322p ps=3.804u pd=1.982u
+xvar2 fine2_b fine fine2_b vss sg13_lv_nmos w=2.444u l=1u ng=4 as=0.6477p ad=0.4644p ps=5.786u pd=3.964u
+xvar3 fine3_b fine fine3_b vss sg13_lv_nmos w=4.888u l=1u ng=8 as=1.112p ad=0.9287p ps=9.75u pd=7.928u
+xvar4 fine4_b fine fine4_b vss sg13_lv_nmos w=9.776u l=1u ng=16 as=2.041p ad=1.857p ps=17.68u pd=15.86u
 
 * edge sense
-* pmos 3.5 times the nmos: with 5u the trip stayed near vdd - |vtp| and the span came out
-* 7% short at fast_hot, with 2u it was 7% short at slow_cold, and 3.5u gives the least spread
-* of the three corners
+* pmos 3.75 times the nmos: with 5u the trip stayed near vdd - |vtp| and the span came out
+* 7% short at fast_hot, with 2u it was 7% short at slow_cold. 3.75u gives the least spread of
+* the three corners with the dtc bias's 120 um decoupling.
 xmsen edge fine vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsep edge fine vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
+xmsep edge fine vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=1 as=1.275p ad=1.275p ps=8.18u pd=8.18u
 
 * phase splitter
 * p is edge through two inverters and pb is edge through an inverter and an always-on pass gate.

@@ -17,3 +17,9 @@ Not closed. A leg capacitor of 120 um by 2 um (three times the area) gave -1.17 
 The larger capacitor has costs of its own, seen in the signoff run of `.ci/run` on commit 9b01486. It lengthened the fine span at typ from 312.4 to 320.0 ps and at fast_hot from 298.5 to 306.5 ps, because a smaller kick no longer speeds the end of a long ramp. It brought the first firing after a code change within 0.8 ps of a repeat at typ and fast_hot (from -1.8 and -2.1 ps). And the operating points of the jitter bench at typ and of dtc_block at slow_cold failed with it, so those runs gave no figures.
 
 The capacitor was therefore returned to 40 um by 2 um. The kick stays unmet at that size, and the row bias_kick stands in the pending list.
+
+## Third attempt: the larger decoupling with KLU
+
+The two operating points that the 120 um by 2 um capacitor had broken both converge now: dtc_block uses KLU, and the jitter bench uses KLU for its transient runs (see the failure note on the operating point). The capacitor is therefore 120 um by 2 um again, with the DTC's sense and varactor unit recentred for the span (see the failure note on the fine span). Bench bias_kick then gave kick_ps = 1.07 ps at typ (shifts of -0.93 ps and -1.07 ps with the neighbour at codes 0 and 31; signoff sim of the cells before the sense was recentred, with the unit at 0.605 um). dtc_block gives the first firing after a code change within 1.8 ps of a repeat and history_ps within 1.5 ps at the three corners, so code_change and code_history are met.
+
+The kick stays above its 0.5 ps limit after three attempts. What is left is a leg for each DTC, whose power the front end does not have at today's leg current, or a starving stack whose gate charge does not change when it switches.

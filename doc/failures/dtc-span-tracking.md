@@ -110,3 +110,13 @@ The sense PMOS was widened from 3 um to 3.5 um, which the scratch table above pu
 The fine span is now within 3% of 302.7 ps at the three locked corners, with about 2 ps of margin at each end. The crossed-corner term is unchanged in kind, so sf and fs stay outside (see the crossed corners in the corners document).
 
 With the 3.5 um sense, the search's first run of dtc_block at slow_cold lost its operating point with the default solver (also with itl1=500 and with gminsteps=0), and converged with KLU alone, which the bench now uses.
+
+With the DTC bias's decoupling tripled (see the failure note on the bias kick), the span at typ grew against slow_cold, and 3.5 um with a 0.605 um unit gave 310.4, 292.0 and 295.4 ps at typ, slow_cold and fast_hot. The sense PMOS is therefore 3.75 um and the unit 0.611 um, and bench dtc_block gives (signoff sim at each corner of the cells committed with this note):
+
+| corner | span_ps | path_skew_ps | change_error_ps | history_ps |
+|---|---|---|---|---|
+| typ | 311.0 | 1.42 | -0.78 | 1.00 |
+| slow_cold | 294.5 | -5.40 | -1.78 | 1.42 |
+| fast_hot | 295.2 | -1.27 | -0.88 | 1.17 |
+
+The span is within the limit at the three corners with under 1 ps of margin at typ and at slow_cold.
