@@ -57,13 +57,13 @@ set devices {
     xmain    n  fine      pick      tail      4      0.13  1
     xmst0    n  tail      vn        foot1     24     0.5   2
     xmst1    n  foot1     vn        vss       24     0.5   2
-    xvar0    n  fine0_b   fine      fine0_b   0.62   1     1
-    xvar1    n  fine1_b   fine      fine1_b   1.24   1     2
-    xvar2    n  fine2_b   fine      fine2_b   2.48   1     4
-    xvar3    n  fine3_b   fine      fine3_b   4.96   1     8
-    xvar4    n  fine4_b   fine      fine4_b   9.92   1     16
+    xvar0    n  fine0_b   fine      fine0_b   0.611  1     1
+    xvar1    n  fine1_b   fine      fine1_b   1.222  1     2
+    xvar2    n  fine2_b   fine      fine2_b   2.444  1     4
+    xvar3    n  fine3_b   fine      fine3_b   4.888  1     8
+    xvar4    n  fine4_b   fine      fine4_b   9.776  1     16
     xmsen    n  edge      fine      vss       1      0.13  1
-    xmsep    p  edge      fine      vdd       3.5    0.13  1
+    xmsep    p  edge      fine      vdd       3.75   0.13  1
     xmebn    n  edge_b    edge      vss       3      0.13  1
     xmebp    p  edge_b    edge      vdd       4.5    0.13  1
     xmpn     n  p         edge_b    vss       2.5    0.13  1
