@@ -66,15 +66,15 @@ The steering latch is drawn with the PDK's Magic device generators (signoff/stee
 
 ### Drawn DTC
 
-The DTC is drawn on the same generators (signoff/dtc.toml). The NMOS devices sit in a lower row and the PMOS devices in an upper row, and an NMOS and a PMOS may share a column, while no two devices of one row do. Each source, drain and gate runs straight into a channel of nine metal3 tracks between the rows, on metal2 from the lower row and on metal4 from the upper row. The latch outputs and their decoded selects, which are static while a tap is high, run on eleven tracks under the lower row instead, and the supplies go to metal3 rails outside the rows. The varactor bank is one row of 31 units of one finger, with a grounded dummy unit at each end. The bits are interleaved in the order 4 3 4 2 4 3 4 1 ... 4, so that every bit is centred on the middle unit (bit 0). The unit gates share one metal3 strap over the bank, and that strap meets the rest of `fine` only through the middle unit's gate wire. The two starving devices are drawn as four single fingers in the order xmst0, xmst1, xmst1, xmst0. Its row is the fine span of the drawn DTC alone, on the idle DLL's own DTC bias, into the schematic steering latch, driver and PA gate, from the `signoff run` of signoff/dtc.toml on commit 7930b5e.
+The DTC is drawn on the same generators (signoff/dtc.toml). The NMOS devices sit in a lower row and the PMOS devices in an upper row, and an NMOS and a PMOS may share a column, while no two devices of one row do. Each source, drain and gate runs straight into a channel of nine metal3 tracks between the rows, on metal2 from the lower row and on metal4 from the upper row. The latch outputs and their decoded selects, which are static while a tap is high, run on eleven tracks under the lower row instead, and the supplies go to metal3 rails outside the rows. The varactor bank is one row of 31 units of one finger, with a grounded dummy unit at each end. The bits are interleaved in the order 4 3 4 2 4 3 4 1 ... 4, so that every bit is centred on the middle unit (bit 0). The unit gates share one metal3 strap over the bank, and that strap meets the rest of `fine` only through the middle unit's gate wire. The two starving devices are drawn as four single fingers in the order xmst0, xmst1, xmst1, xmst0. Its row is the fine span of the drawn DTC alone, on the idle DLL's own DTC bias, into the schematic steering latch, driver and PA gate, from the `signoff run` of signoff/dtc.toml on commit 9b0f74d.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| dtc_span, code 31 against code 0 (ps, 293.6 to 311.8) | 300.3 | 287.4 | 286.6 |
-| delay from tap_lo to setb at code 0 (ps) | 597.5 | 946.3 | 429.2 |
-| span of the first firing after the code change (ps) | 296.9 | 264.6 | 284.6 |
+| dtc_span, code 31 against code 0 (ps, 293.6 to 311.8) | 300.4 | 285.6 | 286.3 |
+| delay from tap_lo to setb at code 0 (ps) | 594.4 | 942.3 | 426.8 |
+| span of the first firing after the code change (ps) | 298.0 | 264.1 | 285.4 |
 
-The same bench on the DTC's schematic (`signoff sim --schematic` on commit 7930b5e) meets the row at every corner, with spans of 310.2, 295.9 and 294.7 ps, delays of 414.2, 644.2 and 312.5 ps and first firings after the change of 308.8, 294.0 and 293.1 ps at typ, slow_cold and fast_hot. The wiring of the drawn DTC adds 37 to 47% to the delay and takes 8 to 10 ps off the span, and at slow_cold the new fine code is not fully in place by the next firing (see the failure note on the DTC's wiring).
+The same bench on the DTC's schematic (`signoff sim --schematic` on commit 9b0f74d) meets the row at every corner, with spans of 311.0, 294.4 and 295.3 ps, delays of 411.7, 640.8 and 310.8 ps and first firings after the change of 310.6, 292.9 and 294.8 ps at typ, slow_cold and fast_hot. The wiring of the drawn DTC adds 37 to 47% to the delay and takes 9 to 11 ps off the span, and at slow_cold the new fine code is not fully in place by the next firing (see the failure note on the DTC's wiring).
 
 | figure | value |
 |---|---|

@@ -34,7 +34,7 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of a commit whose netlists, benches and configuration are those of commit 0718170, on 8 cores with eight runs side by side and no other simulation beside them. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879, and the dtc_span times from the signoff run of signoff/dtc.toml on commit 7930b5e with two runs side by side and other simulations on the machine.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of a commit whose netlists, benches and configuration are those of commit 0718170, on 8 cores with eight runs side by side and no other simulation beside them. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879, and the dtc_span times from the signoff run of signoff/dtc.toml on commit 9b0f74d with two runs side by side and other simulations on the machine.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
@@ -50,6 +50,6 @@ The times below are the elapsed times that ngspice printed for each run of the s
 | bias_kick | 4.9 min | 3.9 min | 3.2 min | |
 | latch_skew | 3 s | 3 s | 3 s | |
 | steer_latch_skew | 2.6 s | 2.5 s | 2.8 s | |
-| dtc_span | 3.3 min | 3.2 min | 2.9 min | |
+| dtc_span | 3.0 min | 3.0 min | 2.9 min | |
 
 The whole `.ci/run` took 3702 s (61.7 minutes) of wall time, the build, the project's tests and the layout included. It stopped after the models configuration, whose verdict was FAIL because the pending list was set from this run afterwards, so signoff/steer_latch.toml (about 12 s) did not run in it. The inl bench and its eight mismatch samples fill the eight workers for the first 25 minutes. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI. An earlier run of commit 9b01486 with other simulations beside it took 75.6 minutes.

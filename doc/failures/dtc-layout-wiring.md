@@ -37,16 +37,14 @@ A first draft, before commit 8f2a23d, gave every device a column of its own in b
 
 ## Fix
 
-Commit 8070243 moved the latch outputs and their decoded selects, which are static while a tap is high, to eleven tracks under the lower row. The channel between the rows holds nine tracks, with vn on the top track and the bank's strap on the bottom one. Wiring on the tap path came down to 12.2 fF on lo_b, 12.4 fF on lo, 7.4 fF on pick and 28.7 fF on fine, and 7.8, 28.1 and 32.9 fF on closed, open and open_b (636 fF on the cell, 0.94 fF from fine to vn). The signoff run of commit 7930b5e, which also has the varactor unit at 0.62 um and the sense PMOS at 3.5 um, gave:
+Commit 8070243 moved the latch outputs and their decoded selects, which are static while a tap is high, to eleven tracks under the lower row. The channel between the rows holds nine tracks, with vn on the top track and the bank's strap on the bottom one. Wiring on the tap path came down to 12.2 fF on lo_b, 12.4 fF on lo, 7.4 fF on pick and 28.7 fF on fine, and 7.8, 28.1 and 32.9 fF on closed, open and open_b (636 fF on the cell, 0.94 fF from fine to vn). The signoff run of commit 9b0f74d, with the varactor unit at 0.611 um, the sense PMOS at 3.75 um and the DTC bias decoupling of that commit, gave these figures, next to `signoff sim --schematic` runs on the same commit:
 
-| figure | typ | slow_cold | fast_hot |
-|---|---|---|---|
-| span_ps (293.6 to 311.8) | 300.3 | 287.4 | 286.6 |
-| delay0_ps | 597.5 | 946.3 | 429.2 |
-| span_rst_ps | 296.9 | 264.6 | 284.6 |
-
-The schematic on the same commit gave spans of 310.2, 295.9 and 294.7 ps, delays of 414.2, 644.2 and 312.5 ps and first firings after the change of 308.8, 294.0 and 293.1 ps at typ, slow_cold and fast_hot (`signoff sim --schematic`).
+| figure | typ, drawn | typ, schematic | slow_cold, drawn | slow_cold, schematic | fast_hot, drawn | fast_hot, schematic |
+|---|---|---|---|---|---|---|
+| span_ps (293.6 to 311.8) | 300.4 | 311.0 | 285.6 | 294.4 | 286.3 | 295.3 |
+| delay0_ps | 594.4 | 411.7 | 942.3 | 640.8 | 426.8 | 310.8 |
+| span_rst_ps | 298.0 | 310.6 | 264.1 | 292.9 | 285.4 | 294.8 |
 
 ## Open
 
-The base delay is still 37 to 47% over the schematic's, and the wiring takes 8 to 10 ps off the span, which puts slow_cold and fast_hot below 293.6 ps. In the scratch deck on commit 8070243, the code latch opened 630 ps after tap_hi fell at slow_cold, and bit 4 settled 3 ps before the next tap, so the first firing after a code change is still 23 ps short of the repeated code at slow_cold. The DTC needs the layout of a standard-cell row, NMOS and PMOS of each gate facing each other across a gap of about 1 um, with gates and drains joined by straps inside the gap and a channel only for the nets that leave a gate. The code latches with their open and open_b drivers should form one group, and the tap path from tap_lo to fine another next to the bank. Where the wiring cannot come near a gate load, the tap input, the latch control and their drivers need sizes that allow for it, which is a change of the cell.
+The base delay is still 37 to 47% over the schematic's, and the wiring takes 9 to 11 ps off the span, which puts slow_cold and fast_hot below 293.6 ps. In the scratch deck on commit 8070243, the code latch opened 630 ps after tap_hi fell at slow_cold, and bit 4 settled 3 ps before the next tap, and in the signoff run the first firing after a code change is still 21.5 ps short of the repeated code at slow_cold. The DTC needs the layout of a standard-cell row, NMOS and PMOS of each gate facing each other across a gap of about 1 um, with gates and drains joined by straps inside the gap and a channel only for the nets that leave a gate. The code latches with their open and open_b drivers should form one group, and the tap path from tap_lo to fine another next to the bank. Where the wiring cannot come near a gate load, the tap input, the latch control and their drivers need sizes that allow for it, which is a change of the cell.
