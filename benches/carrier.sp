@@ -46,6 +46,10 @@ cpa pa 0 200f
 .ic v(xtop.w20)=0 v(xtop.w21)=0 v(xtop.w22)=0 v(xtop.w23)=0
 .ic v(xtop.w24)=0 v(xtop.w25)=0 v(xtop.w26)=0 v(xtop.w27)=0
 .ic v(xtop.w28)=0 v(xtop.w29)=0 v(xtop.w30)=0 v(xtop.w31)=0
+.ic v(xtop.xregister.early16)=0 v(xtop.xregister.early17)=0 v(xtop.xregister.early18)=0 v(xtop.xregister.early19)=0
+.ic v(xtop.xregister.early20)=0 v(xtop.xregister.early21)=0 v(xtop.xregister.early22)=0 v(xtop.xregister.early23)=0
+.ic v(xtop.xregister.early24)=0 v(xtop.xregister.early25)=0 v(xtop.xregister.early26)=0 v(xtop.xregister.early27)=0
+.ic v(xtop.xregister.early28)=0 v(xtop.xregister.early29)=0 v(xtop.xregister.early30)=0 v(xtop.xregister.early31)=0
 
 .control
 * line-delay search for vpreset: tap 8 edge 1 minus tap 0 edge 1 against the period,

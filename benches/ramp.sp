@@ -46,6 +46,10 @@ cpa pa 0 200f
 .ic v(xtop.w20)=0 v(xtop.w21)=0 v(xtop.w22)=0 v(xtop.w23)=0
 .ic v(xtop.w24)=0 v(xtop.w25)=0 v(xtop.w26)=0 v(xtop.w27)=0
 .ic v(xtop.w28)=0 v(xtop.w29)=0 v(xtop.w30)=0 v(xtop.w31)=0
+.ic v(xtop.xregister.early16)=0 v(xtop.xregister.early17)=0 v(xtop.xregister.early18)=0 v(xtop.xregister.early19)=0
+.ic v(xtop.xregister.early20)=0 v(xtop.xregister.early21)=0 v(xtop.xregister.early22)=0 v(xtop.xregister.early23)=0
+.ic v(xtop.xregister.early24)=0 v(xtop.xregister.early25)=0 v(xtop.xregister.early26)=0 v(xtop.xregister.early27)=0
+.ic v(xtop.xregister.early28)=0 v(xtop.xregister.early29)=0 v(xtop.xregister.early30)=0 v(xtop.xregister.early31)=0
 
 .control
 * line-delay search for vpreset: tap 8 edge 1 minus tap 0 edge 1 against the period,
@@ -110,7 +114,7 @@ alterparam solver_release = 2.25n
 reset
 * end of the search
 
-save v(xtop.xcore.tap0) v(xtop.xcore.xdll.tap8) v(pa) i(vdd) v(xtop.w0) v(xtop.w1) v(xtop.w2) v(xtop.w3) v(xtop.w4) v(xtop.w5) v(xtop.w6) v(xtop.w7) v(xtop.w8) v(xtop.w9) v(xtop.w10) v(xtop.w11) v(xtop.w12) v(xtop.w13) v(xtop.w14) v(xtop.w15) v(xtop.w16) v(xtop.w17) v(xtop.w18) v(xtop.w19) v(xtop.w20) v(xtop.w21) v(xtop.w22) v(xtop.w23) v(xtop.w24) v(xtop.w25) v(xtop.w26) v(xtop.w27) v(xtop.w28) v(xtop.w29) v(xtop.w30) v(xtop.w31)
+save v(xtop.xcore.tap0) v(xtop.xcore.xdll.tap8) v(pa) i(vdd) v(xtop.xcore.xdtc0.open) v(xtop.xcore.xdtc1.open) v(xtop.xcore.xdtc2.open) v(xtop.xcore.xdtc3.open) v(xtop.w0) v(xtop.w1) v(xtop.w2) v(xtop.w3) v(xtop.w4) v(xtop.w5) v(xtop.w6) v(xtop.w7) v(xtop.w8) v(xtop.w9) v(xtop.w10) v(xtop.w11) v(xtop.w12) v(xtop.w13) v(xtop.w14) v(xtop.w15) v(xtop.w16) v(xtop.w17) v(xtop.w18) v(xtop.w19) v(xtop.w20) v(xtop.w21) v(xtop.w22) v(xtop.w23) v(xtop.w24) v(xtop.w25) v(xtop.w26) v(xtop.w27) v(xtop.w28) v(xtop.w29) v(xtop.w30) v(xtop.w31)
 tran 5p 91n 0 5p
 rusage totalcputime
 
@@ -118,6 +122,10 @@ let tap0 = v(xtop.xcore.tap0)
 let tap8 = v(xtop.xcore.xdll.tap8)
 let pa = v(pa)
 let ivdd = i(vdd)
+let open0 = v(xtop.xcore.xdtc0.open)
+let open1 = v(xtop.xcore.xdtc1.open)
+let open2 = v(xtop.xcore.xdtc2.open)
+let open3 = v(xtop.xcore.xdtc3.open)
 let w0 = v(xtop.w0)
 let w1 = v(xtop.w1)
 let w2 = v(xtop.w2)
@@ -153,6 +161,6 @@ let w31 = v(xtop.w31)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata waves.dat tap0 tap8 pa ivdd w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
+wrdata waves.dat tap0 tap8 pa ivdd open0 open1 open2 open3 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
 .endc
 .end

@@ -19,24 +19,32 @@ xmsin q slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmsip q slave vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends code_register_ff
 
+.subckt code_register_latch d ck ck_b q vdd vss
+* the slave half of code_register_ff behind an inverter, transparent while the clock is high
+xmdn d_b d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdp d_b d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmstn d_b ck slave vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmstp d_b ck_b slave vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmskn slave q vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmskp slave q vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsin q slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsip q slave vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends code_register_latch
+
 * clk4 buffer, the standard tap input first
-* four small stages before the drivers set the delay that wins the hold race against the dtc latches
+* every solver bit is taken on tap 4, because a tap 6 capture comes after the next word at slow_cold
 xmfour0n four_0 clk4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmfour0p four_0 clk4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmfour1n four_1 four_0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmfour1p four_1 four_0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfour2an four_2 four_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfour2ap four_2 four_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfour3an four_3 four_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfour3ap four_3 four_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfour2n ck_four_b four_3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmfour2p ck_four_b four_3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfour3n ck_four ck_four_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmfour3p ck_four ck_four_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xwfoura ck_four vss cparasitic c=3f
-xwfourb ck_four_b vss cparasitic c=3f
+xmfour2n ck_four_b four_1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfour2p ck_four_b four_1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfour3n ck_four ck_four_b vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xmfour3p ck_four ck_four_b vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xwfoura ck_four vss cparasitic c=10f
+xwfourb ck_four_b vss cparasitic c=10f
 
-* bits 0 to 7
+* bits 0 to 15 to dtc0 and dtc1, whose latches are closed at tap 4
 xff0 d0 ck_four ck_four_b q0 vdd vss code_register_ff
 xff1 d1 ck_four ck_four_b q1 vdd vss code_register_ff
 xff2 d2 ck_four ck_four_b q2 vdd vss code_register_ff
@@ -45,8 +53,35 @@ xff4 d4 ck_four ck_four_b q4 vdd vss code_register_ff
 xff5 d5 ck_four ck_four_b q5 vdd vss code_register_ff
 xff6 d6 ck_four ck_four_b q6 vdd vss code_register_ff
 xff7 d7 ck_four ck_four_b q7 vdd vss code_register_ff
+xff8 d8 ck_four ck_four_b q8 vdd vss code_register_ff
+xff9 d9 ck_four ck_four_b q9 vdd vss code_register_ff
+xff10 d10 ck_four ck_four_b q10 vdd vss code_register_ff
+xff11 d11 ck_four ck_four_b q11 vdd vss code_register_ff
+xff12 d12 ck_four ck_four_b q12 vdd vss code_register_ff
+xff13 d13 ck_four ck_four_b q13 vdd vss code_register_ff
+xff14 d14 ck_four ck_four_b q14 vdd vss code_register_ff
+xff15 d15 ck_four ck_four_b q15 vdd vss code_register_ff
+
+* bits 16 to 31, held for the tap 6 latches
+xff16 d16 ck_four ck_four_b early16 vdd vss code_register_ff
+xff17 d17 ck_four ck_four_b early17 vdd vss code_register_ff
+xff18 d18 ck_four ck_four_b early18 vdd vss code_register_ff
+xff19 d19 ck_four ck_four_b early19 vdd vss code_register_ff
+xff20 d20 ck_four ck_four_b early20 vdd vss code_register_ff
+xff21 d21 ck_four ck_four_b early21 vdd vss code_register_ff
+xff22 d22 ck_four ck_four_b early22 vdd vss code_register_ff
+xff23 d23 ck_four ck_four_b early23 vdd vss code_register_ff
+xff24 d24 ck_four ck_four_b early24 vdd vss code_register_ff
+xff25 d25 ck_four ck_four_b early25 vdd vss code_register_ff
+xff26 d26 ck_four ck_four_b early26 vdd vss code_register_ff
+xff27 d27 ck_four ck_four_b early27 vdd vss code_register_ff
+xff28 d28 ck_four ck_four_b early28 vdd vss code_register_ff
+xff29 d29 ck_four ck_four_b early29 vdd vss code_register_ff
+xff30 d30 ck_four ck_four_b early30 vdd vss code_register_ff
+xff31 d31 ck_four ck_four_b early31 vdd vss code_register_ff
 
 * clk6 buffer, the standard tap input first
+* four small stages before the drivers set the delay that wins the hold race against the dtc3 latch
 xmsix0n six_0 clk6 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsix0p six_0 clk6 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsix1n six_1 six_0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -55,37 +90,29 @@ xmsix2an six_2 six_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 xmsix2ap six_2 six_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsix3an six_3 six_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmsix3ap six_3 six_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmsix2n ck_six_b six_3 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmsix2p ck_six_b six_3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xmsix3n ck_six ck_six_b vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-xmsix3p ck_six ck_six_b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u
-xwsixa ck_six vss cparasitic c=8f
-xwsixb ck_six_b vss cparasitic c=8f
+xmsix2n ck_six_b six_3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsix2p ck_six_b six_3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsix3n ck_six ck_six_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmsix3p ck_six ck_six_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xwsixa ck_six vss cparasitic c=5f
+xwsixb ck_six_b vss cparasitic c=5f
 
-* bits 8 to 31
-xff8 d8 ck_six ck_six_b q8 vdd vss code_register_ff
-xff9 d9 ck_six ck_six_b q9 vdd vss code_register_ff
-xff10 d10 ck_six ck_six_b q10 vdd vss code_register_ff
-xff11 d11 ck_six ck_six_b q11 vdd vss code_register_ff
-xff12 d12 ck_six ck_six_b q12 vdd vss code_register_ff
-xff13 d13 ck_six ck_six_b q13 vdd vss code_register_ff
-xff14 d14 ck_six ck_six_b q14 vdd vss code_register_ff
-xff15 d15 ck_six ck_six_b q15 vdd vss code_register_ff
-xff16 d16 ck_six ck_six_b q16 vdd vss code_register_ff
-xff17 d17 ck_six ck_six_b q17 vdd vss code_register_ff
-xff18 d18 ck_six ck_six_b q18 vdd vss code_register_ff
-xff19 d19 ck_six ck_six_b q19 vdd vss code_register_ff
-xff20 d20 ck_six ck_six_b q20 vdd vss code_register_ff
-xff21 d21 ck_six ck_six_b q21 vdd vss code_register_ff
-xff22 d22 ck_six ck_six_b q22 vdd vss code_register_ff
-xff23 d23 ck_six ck_six_b q23 vdd vss code_register_ff
-xff24 d24 ck_six ck_six_b q24 vdd vss code_register_ff
-xff25 d25 ck_six ck_six_b q25 vdd vss code_register_ff
-xff26 d26 ck_six ck_six_b q26 vdd vss code_register_ff
-xff27 d27 ck_six ck_six_b q27 vdd vss code_register_ff
-xff28 d28 ck_six ck_six_b q28 vdd vss code_register_ff
-xff29 d29 ck_six ck_six_b q29 vdd vss code_register_ff
-xff30 d30 ck_six ck_six_b q30 vdd vss code_register_ff
-xff31 d31 ck_six ck_six_b q31 vdd vss code_register_ff
+* bits 16 to 31 to dtc2 and dtc3, passed while tap 6 is high
+xlatch16 early16 ck_six ck_six_b q16 vdd vss code_register_latch
+xlatch17 early17 ck_six ck_six_b q17 vdd vss code_register_latch
+xlatch18 early18 ck_six ck_six_b q18 vdd vss code_register_latch
+xlatch19 early19 ck_six ck_six_b q19 vdd vss code_register_latch
+xlatch20 early20 ck_six ck_six_b q20 vdd vss code_register_latch
+xlatch21 early21 ck_six ck_six_b q21 vdd vss code_register_latch
+xlatch22 early22 ck_six ck_six_b q22 vdd vss code_register_latch
+xlatch23 early23 ck_six ck_six_b q23 vdd vss code_register_latch
+xlatch24 early24 ck_six ck_six_b q24 vdd vss code_register_latch
+xlatch25 early25 ck_six ck_six_b q25 vdd vss code_register_latch
+xlatch26 early26 ck_six ck_six_b q26 vdd vss code_register_latch
+xlatch27 early27 ck_six ck_six_b q27 vdd vss code_register_latch
+xlatch28 early28 ck_six ck_six_b q28 vdd vss code_register_latch
+xlatch29 early29 ck_six ck_six_b q29 vdd vss code_register_latch
+xlatch30 early30 ck_six ck_six_b q30 vdd vss code_register_latch
+xlatch31 early31 ck_six ck_six_b q31 vdd vss code_register_latch
 
 .ends code_register

@@ -366,6 +366,16 @@ proc measure::sample {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# first of a sorted list of times after t, or an empty string
+proc measure::first_after {times t} {
+    foreach time $times {
+        if {$time > $t} {
+            return $time
+        }
+    }
+    return ""
+}
+
 # time average of a waveform over [start, end], by the trapezoid rule
 proc measure::average {times values start end} {
     if {$end <= $start} {

@@ -108,7 +108,9 @@ switch -- $bench {
         set first_edge [option first_edge]
         set lsb $measure::lsb
 
-        # issued words, read at tau0 of the frame that fires them
+        # issued words, each byte read as its dtc's code latch closes in the frame
+        # that fires it, because the bytes of dtc2 and dtc3 change just after tau0 at
+        # slow_cold (while both of their latches are closed)
         set tau0 [measure::crossings $t [measure::column $table tap0] $level rise]
         if {[llength $tau0] <= $last + 1} {
             error "post: [llength $tau0] frames, frame $last and the next one are needed"
@@ -116,6 +118,10 @@ switch -- $bench {
         set bits {}
         for {set b 0} {$b < 32} {incr b} {
             lappend bits [measure::column $table w$b]
+        }
+        set latch_closes {}
+        foreach i {0 1 2 3} {
+            lappend latch_closes [measure::crossings $t [measure::column $table open$i] $level fall]
         }
         set increments [toggles::increments [option vectors] $first_edge $period [expr {$last + 1}]]
         set model [phase::schedule 0 $increments]
@@ -127,8 +133,14 @@ switch -- $bench {
         for {set f $first} {$f <= $last} {incr f} {
             set at [lindex $tau0 $f]
             set levels {}
-            foreach column $bits {
-                lappend levels [expr {[measure::sample $t $column $at] > $level}]
+            foreach closes $latch_closes i {0 1 2 3} {
+                set close [measure::first_after $closes $at]
+                if {$close eq "" || $close > $at + $period} {
+                    error "post: the code latch of dtc$i does not close in frame $f"
+                }
+                foreach column [lrange $bits [expr {8 * $i}] [expr {8 * $i + 7}]] {
+                    lappend levels [expr {[measure::sample $t $column $close] > $level}]
+                }
             }
             set code [toggles::word $levels]
             set expected [phase::code [lindex $model [expr {$f - $latency}]]]
