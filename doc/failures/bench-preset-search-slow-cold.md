@@ -19,3 +19,11 @@ The carrier at slow_cold still lost its operating point after the search's first
 At the crossed corners, dll_step lost its search at ff_hot_low, where the secant's second step overshot to a line too slow for the window, and at ss_cold_high, where the first guess left tap 8 beyond it. Each step is now limited to 0.1 V, and dll_step steps its guess down by 0.1 V, at most three times, while tap 8 stays beyond the window; both corners then met (doc/corners.md).
 
 The carrier run also ended before the last edge of frame 31, once the DTC0 fine step had moved the last frame's edges late, which showed as a missing edge. The run is now 84 ns long.
+
+## Operating point of one search step
+
+A search-only copy of the carrier deck at slow_cold on commit 9f78a1a (`signoff sim`, 372 s) showed the failing step. The second search run, at vpreset = 0.338 V, lost its operating point: source stepping failed, the transient operating point stopped with a timestep too small, and the search recovered from the next step on. A copy that only takes the transient operating point, at vpreset from 0.25 to 0.42 V in 10 mV steps on the netlists of commit 74d2754, failed at 0.25, 0.26, 0.30 and 0.41 V, 4 of 18 points. With ngspice's debug output, source stepping at 0.30 V converged in ever smaller steps up to 9.28% of the supplies (vdd at 0.100 V) and then gave up.
+
+The failure follows the DLL's servo compensation resistor xrcomp (rppd, 19.2 um by 0.5 um, between vbn and vbz). With an ideal 10 kohm resistor in its place, the operating point converged at all five failing presets (0.25, 0.26, 0.30, 0.338 and 0.41 V). Each of the following still failed at one or more of those presets: an ideal resistor for the filter's xr1, xrcomp drawn in rhigh, xrcomp and xccomp swapped in order, a behavioural 20 uA bias sink with compliance, gshunt=1e-12 and gmin=1e-14. An NMOS mirror as the bias sink converged at the two presets tried (0.30 and 0.365 V), which is too few to tell it from chance. The cause lies in how the resistor model behaves at a low source factor, inside the DLL, where a bench cannot reach it.
+
+The carrier and ramp decks now allow each source step 200 Newton iterations (itl2, 50 by default, commit 78a524b). Over 51 presets from 0.20 to 0.45 V in 5 mV steps at slow_cold, source stepping then failed once, at 0.365 V, which converged again with 100, 500 and 1000 iterations. The larger limit therefore moves the failures between presets and makes them rarer, but does not remove them. The carrier runs of commit 78a524b at typ and slow_cold converged at every search step (slow_cold at 0.338, 0.3177 and 0.3174 V). A signoff run can still lose one step and be voided until the compensation resistor of the servo converges on its own, which is a change to the DLL.
