@@ -347,6 +347,16 @@ test race-4 {no edge followed by both events fails} -body {
     measure::race_margin {1e-9} {1.04e-9} {} 1e-9
 } -returnCodes error -match glob -result {*no reference*}
 
+# first time after
+
+test after-1 {the first time after t} -body {
+    measure::first_after {1e-9 2e-9 3e-9} 1.5e-9
+} -result 2e-9
+
+test after-2 {nothing after t gives an empty string} -body {
+    measure::first_after {1e-9 2e-9} 2e-9
+} -result {}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
