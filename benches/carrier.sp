@@ -5,7 +5,10 @@ aria-quartet carrier: 8 samples at 2 pi, a short ramp and 10 samples at 3.5 pi, 
 .model solver_dphi_source d_source(input_file="$ROOT/tests/cases/carrier_dphi.txt")
 * gmin stepping fails on this deck. source stepping finds the operating point at every corner
 * with klu, also after the search's resets, where sparse 1.3 failed at slow_cold.
-.option method=gear reltol=1e-3 gminsteps=0 klu
+* each source step may take 200 newton iterations (itl2). at slow_cold source stepping then failed
+* for 1 of 51 filter presets, against 4 of 18 with the default 50. the failures follow the dll
+* servo's compensation resistor (rppd), which a bench cannot change.
+.option method=gear reltol=1e-3 gminsteps=0 klu itl2=200
 
 * supply, clock through 50 ohm with 50 ps edges, bias sink, enable and solver reset
 vdd vdd 0 {vdd}
@@ -46,6 +49,10 @@ cpa pa 0 200f
 .ic v(xtop.w20)=0 v(xtop.w21)=0 v(xtop.w22)=0 v(xtop.w23)=0
 .ic v(xtop.w24)=0 v(xtop.w25)=0 v(xtop.w26)=0 v(xtop.w27)=0
 .ic v(xtop.w28)=0 v(xtop.w29)=0 v(xtop.w30)=0 v(xtop.w31)=0
+.ic v(xtop.xregister.early16)=0 v(xtop.xregister.early17)=0 v(xtop.xregister.early18)=0 v(xtop.xregister.early19)=0
+.ic v(xtop.xregister.early20)=0 v(xtop.xregister.early21)=0 v(xtop.xregister.early22)=0 v(xtop.xregister.early23)=0
+.ic v(xtop.xregister.early24)=0 v(xtop.xregister.early25)=0 v(xtop.xregister.early26)=0 v(xtop.xregister.early27)=0
+.ic v(xtop.xregister.early28)=0 v(xtop.xregister.early29)=0 v(xtop.xregister.early30)=0 v(xtop.xregister.early31)=0
 
 .control
 * line-delay search for vpreset: tap 8 edge 1 minus tap 0 edge 1 against the period,
