@@ -11,3 +11,5 @@ Slow internal edges (q took 160 ps to rise at slow_cold) made every stage sensit
 ## Fix
 
 Set and reset devices of 4.6 um and 2.7 um on two fingers make q fast. The driver's first stage is small (1.5 um n, 3 um p, fan-out near 9), so that its delay about equals the latch's and the output stage's together, and the p delay in both paths matches. The output stage ratio (12 um n, 26.6 um p) then centres the skew. latch_skew now gives 0.30, 1.34 and 0.31 ps at typ, slow_cold and fast_hot, and the same deck at sf and fs gives 0.7 and 1.6 ps.
+
+The slow first stage took over 300 ps to settle at slow_cold, and the driver now has four stages balanced the same way (note "inl at slow_cold: driver still settling from the edge one tap before").
