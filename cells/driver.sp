@@ -4,9 +4,9 @@
 * the first and third stages (pull-downs on a rising edge) are slower than the second and the
 * output stage, so a rising edge passes as much pull-down delay as pull-up delay in the latch's
 * set pmos, the second stage and the output stage, and a shift of p against n moves rise and fall
-* delay alike. every stage settles within one tap at slow_cold, so an edge one tap after another
-* leaves with the delay of an isolated one. a single slow stage did the same balancing but took
-* over 300 ps to settle there and pulled such an edge up to 75 ps early.
+* delay alike. a single slow stage balanced the same way but took over 300 ps to settle at
+* slow_cold and pulled an edge one tap after another up to 77 ps early. these stages settle
+* within about one tap there.
 xmn1 mid in vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u
 xmp1 mid in vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 

@@ -51,7 +51,7 @@ The driver has four inverters tapered towards the PA gate (0.64 and 1.1 um, 2.27
 | scratch deck, rise and fall shift at 312.5 ps (ps), four stages | 0.86 and 1.28 | -0.15 and -0.51 | 0.64 and 0.89 | | |
 | scratch deck, rise and fall shift at 280 ps (ps), four stages | 1.23 and 1.53 | -1.70 and -3.91 | 0.91 and 1.16 | | |
 
-The latch_skew rows are `signoff sim` runs of that bench with the drawn latch, at sf and fs through the crossed corners' configuration. The latch and driver draw 0.233 mW at typ in latch_skew instead of 0.206 mW, and the delay from set pulse to PA gate grows by about 50 ps at typ and 85 ps at slow_cold.
+The latch_skew rows are `signoff sim` runs of that bench with the drawn latch, at sf and fs through the crossed corners' configuration. `signoff run signoff/steer_latch.toml` passed with steer_latch_skew at 0.98, 0.37 and 0.93 ps, and heal at slow_cold read no wrong level in 12 (preset 4.14 ps, 443 s). The latch and driver draw 0.233 mW at typ in latch_skew instead of 0.206 mW, and the delay from set pulse to PA gate grows by about 50 ps at typ and 85 ps at slow_cold.
 
 `signoff sim signoff/aria_quartet.toml inl --samples 0` on commit 623aa9e gave:
 
