@@ -53,17 +53,17 @@ The driver has four inverters tapered towards the PA gate (0.64 and 1.1 um, 2.27
 
 The latch_skew rows are `signoff sim` runs of that bench with the drawn latch, at sf and fs through the crossed corners' configuration. `signoff run signoff/steer_latch.toml` passed with steer_latch_skew at 0.98, 0.37 and 0.93 ps, and heal at slow_cold read no wrong level in 12 (preset 4.14 ps, 443 s). The latch and driver draw 0.233 mW at typ in latch_skew instead of 0.206 mW, and the delay from set pulse to PA gate grows by about 50 ps at typ and 85 ps at slow_cold.
 
-`signoff sim signoff/aria_quartet.toml inl --samples 0` on commit 623aa9e gave:
+`signoff sim signoff/aria_quartet.toml inl --samples 0` on commit 623aa9e (the later commits change only comments and documents) gave:
 
-| figure | typ | slow_cold |
-|---|---|---|
-| inl_lsb | 1.29 | 1.82 |
-| taps_lsb | 0.95 | 1.82 |
-| fine_lsb | 0.98 | 0.51 |
-| polarity_lsb | 0.005 | 0.70 |
-| history_lsb | -0.02 | 0.11 |
-| preset_error_ps | -0.33 | 4.17 |
-| ngspice time | 1402 s | 1321 s |
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| inl_lsb | 1.29 | 1.82 | 1.22 |
+| taps_lsb | 0.95 | 1.82 | 0.90 |
+| fine_lsb | 0.98 | 0.51 | 0.86 |
+| polarity_lsb | 0.005 | 0.70 | 0.18 |
+| history_lsb | -0.02 | 0.11 | -0.04 |
+| preset_error_ps | -0.33 | 4.17 | 1.05 |
+| ngspice time | 1402 s | 1321 s | 1564 s |
 
 ## Open
 
@@ -74,4 +74,4 @@ inl still misses at slow_cold. Its extremes are tap 7 rising (+17.8 ps) and tap 
 - Rising edges leave 5.6 ps later than falling ones in the whole circuit at slow_cold. A copy of the inl deck with DTC0, DTC2 and DTC3 firing code 0 on taps 1, 5 and 7 with the levels swapped every frame (commit 623aa9e, 230 s) gave, for both polarities of one DTC: edge to setb 180.1 ps and edge to rst 175.3 ps, setb to q 76.5 ps and rst to q 72.6 ps, q to PA gate 344.4 ps and 347.4 ps. At typ the same parts are 3.2, 3.5 and -6.7 ps, so the driver's own skew moves by 3.7 ps between typ and slow_cold and no longer offsets the DTC's and the latch's there. dtc_block reads only -0.28 ps, because the latch's idle inputs there are tied to the rails, while in the front end they are the other DTCs' steering gates on 10 fF of wire.
 - A falling edge one tap after a rising one still comes up to 6.7 ps early at tap 0, and a rising edge 2 to 4 ps. A first stage of 0.97 and 1.67 um and a second of 3 and 6.22 um brought the scratch deck's shifts at 280 ps to 0.1 and -0.8 ps, but raised latch_skew at sf to 3.1 ps.
 
-The jitter bench repeats the two-stage driver in its noise copies (c21, c22) and its path (q, mid, PA gate), so its pulse-to-output term does not describe this driver until the copies follow the cell.
+The jitter bench repeats the two-stage driver in its noise copies (c21, c22) and its path (q, mid, PA gate), so its pulse-to-output term does not describe this driver until the copies follow the cell. With the four-stage driver, its run at typ gave no figure: the operating point of the run that pulls vnl and vn up through 300 kohm failed (gmin and source stepping), and tap 7 did not switch in that run. On commit 9f78a1a that run converged, and the bench gave 1.72 ps. An .ic on the driver's three inner nodes in a copy of the deck did not help. At slow_cold it gave 1.31 ps, still from the two-stage copies.
