@@ -434,24 +434,40 @@ rc20pa c20out c20pa 20
 cc20pa c20pa 0 200f
 xh20 c20t c20i switching_point
 
-* driver, first stage (mid), into the output stage and the pa gate
-xc21n c21t c21i 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xc21p c21t c21i vddc vddc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* driver, first stage (mid), into the second stage
+xc21n c21t c21i 0 0 sg13_lv_nmos w=0.64u l=0.13u ng=1 as=0.218p ad=0.218p ps=1.96u pd=1.96u
+xc21p c21t c21i vddc vddc sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 xc21wm c21t 0 cparasitic c=1f
-xc21on c21o c21t 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
-xc21op c21o c21t vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
-xc21wo c21o 0 cparasitic c=5f
-rc21pa c21o c21pa 20
-cc21pa c21pa 0 200f
+xc21ln c21o c21t 0 0 sg13_lv_nmos w=2.27u l=0.13u ng=1 as=0.772p ad=0.772p ps=5.22u pd=5.22u
+xc21lp c21o c21t vddc vddc sg13_lv_pmos w=4.7u l=0.13u ng=1 as=1.598p ad=1.598p ps=10.08u pd=10.08u
 xh21 c21t c21i switching_point
 
+* driver, second stage (inner), into the third stage
+xc22n c22t c22i 0 0 sg13_lv_nmos w=2.27u l=0.13u ng=1 as=0.772p ad=0.772p ps=5.22u pd=5.22u
+xc22p c22t c22i vddc vddc sg13_lv_pmos w=4.7u l=0.13u ng=1 as=1.598p ad=1.598p ps=10.08u pd=10.08u
+xc22wi c22t 0 cparasitic c=1f
+xc22ln c22o c22t 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc22lp c22o c22t vddc vddc sg13_lv_pmos w=6.6u l=0.13u ng=1 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+xh22 c22t c22i switching_point
+
+* driver, third stage (pre), into the output stage and the pa gate
+xc23n c23t c23i 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xc23p c23t c23i vddc vddc sg13_lv_pmos w=6.6u l=0.13u ng=1 as=2.244p ad=2.244p ps=13.88u pd=13.88u
+xc23wp c23t 0 cparasitic c=1f
+xc23on c23o c23t 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xc23op c23o c23t vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
+xc23wo c23o 0 cparasitic c=5f
+rc23pa c23o c23pa 20
+cc23pa c23pa 0 200f
+xh23 c23t c23i switching_point
+
 * driver output stage into the pa gate (pa)
-xc22n c22o c22i 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
-xc22p c22o c22i vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
-xc22wo c22o 0 cparasitic c=5f
-rc22pa c22o c22t 20
-cc22pa c22t 0 200f
-xh22 c22o c22i switching_point
+xc24n c24o c24i 0 0 sg13_lv_nmos w=12u l=0.13u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
+xc24p c24o c24i vddc vddc sg13_lv_pmos w=26.6u l=0.13u ng=6 as=6.029p ad=4.522p ps=38.19u pd=28.64u
+xc24wo c24o 0 cparasitic c=5f
+rc24pa c24o c24t 20
+cc24pa c24t 0 200f
+xh24 c24o c24i switching_point
 
 .control
 * the transient runs use klu, which must be chosen again after every reset. With the default
@@ -492,25 +508,25 @@ let vctrl_offset = 0
 let pump = 0
 let temperature = 0
 let bias_noise = vector(4)
-let threshold = vector(22)
-let held = vector(22)
-let noise_v = vector(22)
+let threshold = vector(24)
+let held = vector(24)
+let noise_v = vector(24)
 let line_inner_ff = 0
 let line_outer_ff = 0
-let slew = vector(38)
-let sigma = vector(38)
+let slew = vector(42)
+let sigma = vector(42)
 let k = 0
 let j = 0
 
 * path nodes (the set path through tap 7, then the reset path's own nodes), the copy that
 * gives each one's noise, the copy of the gate it drives, whose switching point times the
 * edge (copies numbered from 0), and the edge's direction (rise 1, fall 0)
-set path_nodes = ( xdll.ck1 xdll.clk xdll.gateb xdll.line_in xdll.xs0.mid xdll.n0 xdll.xs1.mid xdll.n1 xdll.xs2.mid xdll.n2 xdll.xs3.mid xdll.n3 xdll.xs4.mid xdll.n4 xdll.xs5.mid xdll.n5 xdll.xs6.mid xdll.n6 xdll.xs7.mid xdll.n7 xdll.xb7.mid tap7 xdtc3.hi_b xdtc3.hi xdtc3.pick xdtc3.fine xdtc3.edge xdtc3.edge_b xdtc3.p setb3 q xdrv.mid pa xdtc1.pb rst1 q xdrv.mid pa )
-compose copy_of values 0 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 10 11 12 13 14 16 18 20 21 15 17 19 20 21
-compose switch_of values 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 11 11 12 13 14 16 18 20 21 21 17 19 20 21 21
-compose direction values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-set copy_nodes = ( c1t c2t c3t c4t c5t c6t c7t c8t c9t c10t c11t c12t c13t c14t c15t c16t c17t c18t c19t c20t c21t c22t )
-set copy_inputs = ( c1i c2i c3i c4i c5i c6i c7i c8i c9i c10i c11i c12i c13i c14i c15i c16i c17i c18i c19i c20i c21i c22i )
+set path_nodes = ( xdll.ck1 xdll.clk xdll.gateb xdll.line_in xdll.xs0.mid xdll.n0 xdll.xs1.mid xdll.n1 xdll.xs2.mid xdll.n2 xdll.xs3.mid xdll.n3 xdll.xs4.mid xdll.n4 xdll.xs5.mid xdll.n5 xdll.xs6.mid xdll.n6 xdll.xs7.mid xdll.n7 xdll.xb7.mid tap7 xdtc3.hi_b xdtc3.hi xdtc3.pick xdtc3.fine xdtc3.edge xdtc3.edge_b xdtc3.p setb3 q xdrv.mid xdrv.inner xdrv.pre pa xdtc1.pb rst1 q xdrv.mid xdrv.inner xdrv.pre pa )
+compose copy_of values 0 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 10 11 12 13 14 16 18 20 21 22 23 15 17 19 20 21 22 23
+compose switch_of values 1 2 3 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 6 7 8 9 11 11 12 13 14 16 18 20 21 22 23 23 17 19 20 21 22 23 23
+compose direction values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
+set copy_nodes = ( c1t c2t c3t c4t c5t c6t c7t c8t c9t c10t c11t c12t c13t c14t c15t c16t c17t c18t c19t c20t c21t c22t c23t c24t )
+set copy_inputs = ( c1i c2i c3i c4i c5i c6i c7i c8i c9i c10i c11i c12i c13i c14i c15i c16i c17i c18i c19i c20i c21i c22i c23i c24i )
 
 * Lock search on the first edge through the empty line, from the netlist's guess and then by
 * secant steps; the run that locks is the nominal one. That edge runs about 18 ps (0.7%) slower
@@ -722,7 +738,7 @@ end
 
 setplot const
 let j = 0
-while j < 38
+while j < 42
   let sigma[j] = noise_v[copy_of[j]] / slew[j] * 1e12
   let j = j + 1
 end
@@ -740,9 +756,9 @@ let line_ps = sqrt(mean(power[4,19]) * 16)
 let tapbuf_ps = sqrt(mean(power[20,21]) * 2)
 let dtc_common = mean(power[22,26]) * 5
 let dtc_rise_ps = sqrt(dtc_common + mean(power[27,29]) * 3)
-let dtc_fall_ps = sqrt(dtc_common + mean(power[33,34]) * 2)
-let output_rise_ps = sqrt(mean(power[30,32]) * 3)
-let output_fall_ps = sqrt(mean(power[35,37]) * 3)
+let dtc_fall_ps = sqrt(dtc_common + mean(power[35,36]) * 2)
+let output_rise_ps = sqrt(mean(power[30,34]) * 5)
+let output_fall_ps = sqrt(mean(power[37,41]) * 5)
 let bias_ps = (abs(vnl_slope) * bias_noise[0] + abs(vn_slope) * bias_noise[1] + abs(vp_slope) * bias_noise[2]) * 1e12
 let shared = input_ps^2 + line_ps^2 + tapbuf_ps^2 + bias_ps^2
 let rise_ps = sqrt(shared + dtc_rise_ps^2 + output_rise_ps^2)
