@@ -116,15 +116,19 @@ here. Rows that are not met stand in the pending list with their figures.
        falling output edges were about 11 ps apart at slow_cold.
      - serious
      - A pulse path whose rising and falling output edges pass the same
-       kinds of transitions, so that no trimming load is needed.
+       kinds of transitions, so that no trimming load is needed: a phase
+       splitter into a NAND for set and a NOR for reset, and a driver of
+       four tapered stages that settles within one tap at slow_cold.
      - dtc_block from the tap to the PA gate at every corner (row
        pulse_path_skew, at most 3 ps); sf and fs in the crossed corners
    * - R10
      - The fine span does not track the tap. It was 275.5 ps at slow_cold
        against 302.7 ps, a sawtooth of about 1.4 LSB at every tap boundary.
      - serious
-     - The DCDL times its edges as the line's stages do, with like
-       starving devices, loads and switching thresholds.
+     - The sense stage's trip placed between the line's NMOS and PMOS
+       releases (PMOS 3.75 times the NMOS) and the varactor unit centred
+       on the three corners. A DCDL with two timed nodes was tried and not
+       adopted. sf, fs and two crossings stay outside.
      - dtc_block on the DLL's own bias at every corner (row fine_span,
        302.7 ps within 3 %); sf and fs in the crossed corners
    * - R11
@@ -132,8 +136,8 @@ here. Rows that are not met stand in the pending list with their figures.
        by up to 4.3 ps, a systematic error on nearly every frame of a
        modulated carrier.
      - serious
-     - The DCDL node returns through an unstarved device, and the bias
-       recovers within the frame.
+     - The DCDL node returns through an unstarved device, and the DTC
+       bias carries 120 um by 2 um of decoupling.
      - dtc_block at every corner (rows code_change and code_history, each
        within 2 ps); inl fires code 63 followed by code 31
    * - R12
@@ -155,8 +159,10 @@ here. Rows that are not met stand in the pending list with their figures.
      - One DTC firing lifts the shared vn by about 15 mV, so each edge
        moves with the codes of its neighbours.
      - serious
-     - The line is kept off the DTCs' bias. Each DTC is to get its own
-       bias leg, or the shared node is to be held stiff enough.
+     - The line is kept off the DTCs' bias, and the DTC bias carries
+       three times its first decoupling. The kick is about halved but
+       stays over its limit at typ and fast_hot after three attempts. A
+       leg for each DTC is not built.
      - bias_kick at every corner (row bias_kick, at most 0.5 ps)
    * - R15
      - The solver's search step misses 400 MHz at the slow corner.
