@@ -5,9 +5,9 @@ aria-quartet carrier: 8 samples at 2 pi, a short ramp and 10 samples at 3.5 pi, 
 .model solver_dphi_source d_source(input_file="$ROOT/tests/cases/carrier_dphi.txt")
 * gmin stepping fails on this deck. source stepping finds the operating point at every corner
 * with klu, also after the search's resets, where sparse 1.3 failed at slow_cold.
-* each source step may take 200 newton iterations (itl2). at slow_cold source stepping then failed
-* for 1 of 51 filter presets, against 4 of 18 with the default 50. the failures follow the dll
-* servo's compensation resistor (rppd), which a bench cannot change.
+* each source step may take 200 newton iterations (itl2). at slow_cold source stepping still fails
+* at a few filter presets (4 of 51 on the netlists of commit e1377c4), which differ from netlist
+* to netlist. the cause is not found.
 .option method=gear reltol=1e-3 gminsteps=0 klu itl2=200
 
 * supply, clock through 50 ohm with 50 ps edges, bias sink, enable and solver reset

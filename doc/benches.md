@@ -26,7 +26,7 @@ A preset bench starts from an empty line with the start-up controller released a
 
 ## Operating point
 
-The whole-circuit decks need help to find their operating point, because ngspice drops every .ic value when it falls back to a transient operating point. The preset state is set by .ic on nodes that are low in that state, the code register's outputs included, because a node held at the supply stops source stepping at slow_cold. The decks skip gmin stepping (gminsteps=0) and use KLU, with which source stepping also converges after each reset of the search at slow_cold. carrier and ramp allow 200 Newton iterations for each source step (itl2), which makes a lost operating point at slow_cold rare but not impossible. carrier and ramp hold the solver in reset through the search. The failure notes on the operating point and on the preset search at slow_cold give the details.
+The whole-circuit decks need help to find their operating point, because ngspice drops every .ic value when it falls back to a transient operating point. The preset state is set by .ic on nodes that are low in that state, the code register's outputs included, because a node held at the supply stops source stepping at slow_cold. The decks skip gmin stepping (gminsteps=0) and use KLU, with which source stepping also converges after each reset of the search at slow_cold. carrier and ramp allow 200 Newton iterations for each source step (itl2). At slow_cold source stepping still fails at a few filter presets (4 of 51 in a sweep on the netlists of commit e1377c4), which change from netlist to netlist, so a search step can lose its operating point and void the run. carrier and ramp hold the solver in reset through the search. The failure notes on the operating point and on the preset search at slow_cold give the details.
 
 ## Accuracy and cost
 
