@@ -14,46 +14,46 @@ dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> stee
 
 ## Results
 
-Figures from the signoff run of `.ci/run` on a clean clone of a commit whose netlists, benches and configuration are those of commit 0718170. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run, and "none" a run that gave no figure; signoff/pending gives the reason for each row that is not met.
+Figures from the signoff run of `.ci/run` on a clean clone of commit 214a5f3, whose netlists, benches and configuration are those of the commit that carries this table. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run; signoff/pending gives the reason for each row that is not met.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | ramp_count (samples) | 0 | 0 | - | - | met |
-| ramp_error (LSB) | 1.5 | 1.77 | - | - | pending |
-| toggle_count (pairs) | 0 | 0 | none | 0 | pending |
-| toggle_error (LSB) | 1.5 | 1.60 | none | 0.93 | pending |
-| power (mW) | 2.5 | 2.55 | - | - | pending |
-| inl (LSB) | 1.5 | 1.27 | 6.09 | 1.27 | pending |
-| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 3.63 | - | - | pending |
+| ramp_error (LSB) | 1.5 | 1.47 | - | - | met |
+| toggle_count (pairs) | 0 | 0 | 0 | 0 | met |
+| toggle_error (LSB) | 1.5 | 1.39 | 1.59 | 0.83 | pending |
+| power (mW) | 2.5 | 2.60 | - | - | pending |
+| inl (LSB) | 1.5 | 1.07 | 1.80 | 1.06 | pending |
+| inl_mismatch, worst of 8 samples (LSB) | 2.5 | 2.82 | - | - | pending |
 | heal (wrong levels) | 0 | 0 | 0 | 0 | met |
 | lock (cycles) | 200 | 71 | 60 | 83 | met |
 | dll_stability (overshoot, %) | 20 | 8.67 | 10.75 | 5.14 | met |
-| jitter (ps rms, estimate) | 2 | 1.72 | 1.32 | - | met |
+| jitter (ps rms, estimate) | 2 | 1.71 | 1.33 | - | met |
 | solver_reset (unknown outputs) | 0 | 0 | - | - | met |
-| static_offset (ps) | 3 | 3.59 | none | 2.80 | pending |
-| pulse_margin (ps) | at least 100 | 574 | none | 673 | pending |
-| hold_margin (ps) | at least 0 | 103 | none | 68 | pending |
-| setup_margin (ps) | at least 300 | 1081 | none | 1149 | pending |
-| latch_skew (ps) | 3 | 0.22 | 2.65 | 0.31 | met |
-| pulse_path_skew (ps) | within 3 | 1.50 | -5.29 | -1.22 | pending |
-| fine_span (ps) | 293.6 to 311.8 | 312.4 | 293.7 | 298.5 | pending |
-| code_change (ps) | within 2 | -1.80 | -2.15 | -2.06 | pending |
-| code_history (ps) | within 2 | 1.97 | 1.68 | 2.53 | pending |
-| bias_kick (ps) | 0.5 | 2.16 | 0.86 | 1.84 | pending |
+| static_offset (ps) | 3 | 3.67 | 11.36 | 2.81 | pending |
+| pulse_margin (ps) | at least 100 | 586 | 479 | 686 | met |
+| hold_margin (ps) | at least 0 | 96.9 | 182.7 | 60.7 | met |
+| setup_margin (ps) | at least 300 | 1107 | 934 | 1166 | met |
+| latch_skew (ps) | 3 | 0.98 | 0.37 | 0.93 | met |
+| pulse_path_skew (ps) | within 3 | 2.11 | -0.40 | -1.11 | met |
+| fine_span (ps) | 293.6 to 311.8 | 310.9 | 294.5 | 295.2 | met |
+| code_change (ps) | within 2 | -0.78 | -1.78 | -0.88 | met |
+| code_history (ps) | within 2 | 0.99 | 1.42 | 1.15 | met |
+| bias_kick (ps) | 0.5 | 1.08 | 0.45 | 0.80 | pending |
 | relock_pulse (cycles) | 200 | 0 | - | - | met |
 | relock_cycle (cycles) | 200 | 70 | - | - | met |
 
-The preset rows hold the line delay at the first measured frame within 0.5 LSB. preset_ramp, preset_inl, preset_heal and preset_dll_step are met at every corner they run, and preset_carrier at typ and fast_hot. The carrier's slow_cold run has no figure because one preset search step lost its operating point, and signoff voids a run with any ngspice error. The rows of the model and the solver's flow have no bench yet, and dtc_area has no figure until the models configuration takes the DTC's layout. The failure notes in doc/failures describe each miss, doc/corners.md the crossed corners and doc/mismatch.md the 64-sample mismatch run.
+The preset rows hold the line delay at the first measured frame within 0.5 LSB. preset_ramp, preset_inl, preset_heal and preset_dll_step are met at every corner they run, and preset_carrier at typ and fast_hot. At slow_cold the carrier's line settles about 11 ps long (preset_carrier 11.2 ps, static_offset 11.4 ps), while the DLL alone settles at +2.2 ps, and the cause is not yet found. The rows of the model and the solver's flow have no bench yet, and dtc_area has no figure until the models configuration takes the DTC's layout. The failure notes in doc/failures describe each miss, doc/corners.md the crossed corners and doc/mismatch.md the 64-sample mismatch run.
 
 ### Drawn steering latch
 
-The steering latch is drawn with the PDK's Magic device generators (signoff/steer_latch.toml). The four set pull-ups sit over the four reset pull-downs in identical columns at one pitch, each column joining its two drains to q through one metal2 strap. The header, the clear device, the enable inverter and the keeper are placed to their left. Its row is the skew of the drawn latch with the schematic driver into the PA gate, from the `signoff run` of signoff/steer_latch.toml on commit 29f0879.
+The steering latch is drawn with the PDK's Magic device generators (signoff/steer_latch.toml). The four set pull-ups sit over the four reset pull-downs in identical columns at one pitch, each column joining its two drains to q through one metal2 strap. The header, the clear device, the enable inverter and the keeper are placed to their left. Its row is the skew of the drawn latch with the schematic driver into the PA gate, from the `signoff run` of signoff/steer_latch.toml on a clean clone of commit 214a5f3.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| steer_latch_skew, rise against fall into the PA gate (ps, limit 3) | 0.22 | 2.65 | 0.31 |
-| rise delay, set pulse to PA gate (ps) | 202.3 | 307.0 | 147.5 |
-| fall delay, reset pulse to PA gate (ps) | 202.5 | 304.4 | 147.8 |
+| steer_latch_skew, rise against fall into the PA gate (ps, limit 3) | 0.98 | 0.37 | 0.93 |
+| rise delay, set pulse to PA gate (ps) | 253.1 | 390.9 | 183.1 |
+| fall delay, reset pulse to PA gate (ps) | 254.1 | 390.6 | 184.0 |
 
 | figure | value |
 |---|---|

@@ -34,22 +34,22 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of a commit whose netlists, benches and configuration are those of commit 0718170, on 8 cores with eight runs side by side and no other simulation beside them. The steer_latch_skew times are from the signoff run of signoff/steer_latch.toml on commit 29f0879, and the dtc_span times from the signoff run of signoff/dtc.toml on commit 9b0f74d with two runs side by side and other simulations on the machine.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 214a5f3, on 8 cores with eight runs side by side and one other simulation beside them for its first 20 minutes. The steer_latch_skew and dtc_span times are from the signoff runs of signoff/steer_latch.toml and signoff/dtc.toml on the same clone, made side by side after it.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
-| inl | 23.2 min | 23.3 min | 25.0 min | 21.6 to 23.7 min each, 8 runs |
-| carrier | 16.1 min | 17.8 min (no figure) | 18.2 min | |
-| ramp | 17.5 min | | | |
-| heal | 7.8 min | 6.6 min | 7.4 min | |
-| lock | 19.2 min | 18.0 min | 18.6 min | |
-| dll_step | 6.3 min | 6.5 min | 6.8 min | |
-| relock | 13.2 min | | | |
-| jitter | 3.2 min | 3.1 min | | |
-| dtc_block | 2.8 min | 2.8 min | 2.6 min | |
-| bias_kick | 4.9 min | 3.9 min | 3.2 min | |
-| latch_skew | 3 s | 3 s | 3 s | |
-| steer_latch_skew | 2.6 s | 2.5 s | 2.8 s | |
-| dtc_span | 3.0 min | 3.0 min | 2.9 min | |
+| inl | 23.1 min | 23.1 min | 24.8 min | 22.9 to 25.8 min each, 8 runs |
+| carrier | 19.3 min | 20.0 min | 21.3 min | |
+| ramp | 20.4 min | | | |
+| heal | 7.9 min | 8.6 min | 8.1 min | |
+| lock | 22.7 min | 22.7 min | 22.5 min | |
+| dll_step | 8.2 min | 7.6 min | 8.3 min | |
+| relock | 15.7 min | | | |
+| jitter | 4.0 min | 4.0 min | | |
+| dtc_block | 3.6 min | 3.3 min | 3.3 min | |
+| bias_kick | 5.3 min | 4.8 min | 4.2 min | |
+| latch_skew | 3 s | 4 s | 4 s | |
+| steer_latch_skew | under 5 s | under 5 s | under 5 s | |
+| dtc_span | 2.2 min | 2.1 min | 2.3 min | |
 
-The whole `.ci/run` took 3702 s (61.7 minutes) of wall time, the build, the project's tests and the layout included. It stopped after the models configuration, whose verdict was FAIL because the pending list was set from this run afterwards, so signoff/steer_latch.toml (about 12 s) did not run in it. The inl bench and its eight mismatch samples fill the eight workers for the first 25 minutes. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI. An earlier run of commit 9b01486 with other simulations beside it took 75.6 minutes.
+The models configuration of that `.ci/run`, with the build, the project's tests and the layout before it, took 4118 s (68.6 minutes) of wall time. Its verdict was FAIL, because the pending list of that commit still held ramp_error, which the run met (1.47 LSB). The pending list was set from this run afterwards, and every other row agreed with it. signoff/dtc.toml took 143 s (SIGNOFF OPEN, its span row pending) and signoff/steer_latch.toml 16 s (SIGNOFF PASS), so the whole `.ci/run` takes about 72 minutes. The inl bench and its eight mismatch samples fill the eight workers for the first 25 minutes. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI. The signoff run of commit 0718170's netlists took 61.7 minutes. The runs of this commit are longer because the driver has four stages, the code register sixteen more latches, and the carrier and ramp allow more Newton iterations to each source step.
