@@ -34,7 +34,7 @@ The long decks run with gear integration, reltol=1e-3 and a 5 ps maximum step. A
 
 ## Run time
 
-The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 214a5f3, on 8 cores with eight runs side by side and one other simulation beside them for its first 20 minutes. The steer_latch_skew and dtc_span times are from the signoff runs of signoff/steer_latch.toml and signoff/dtc.toml on the same clone, made side by side after it.
+The times below are the elapsed times that ngspice printed for each run of the signoff run in `.ci/run` on a clean clone of commit 214a5f3, on 8 cores with eight runs side by side and one or two other simulations beside them for its first 20 minutes. The steer_latch_skew and dtc_span times are from the signoff runs of signoff/steer_latch.toml and signoff/dtc.toml on the same clone, made side by side after it.
 
 | bench | typ | slow_cold | fast_hot | mismatch samples |
 |---|---|---|---|---|
@@ -48,8 +48,8 @@ The times below are the elapsed times that ngspice printed for each run of the s
 | jitter | 4.0 min | 4.0 min | | |
 | dtc_block | 3.6 min | 3.3 min | 3.3 min | |
 | bias_kick | 5.3 min | 4.8 min | 4.2 min | |
-| latch_skew | 3 s | 4 s | 4 s | |
-| steer_latch_skew | under 5 s | under 5 s | under 5 s | |
+| latch_skew | 2.6 s | 3.3 s | 3.2 s | |
+| steer_latch_skew | 4.2 s | 4.9 s | 4.6 s | |
 | dtc_span | 2.2 min | 2.1 min | 2.3 min | |
 
 The models configuration of that `.ci/run`, with the build, the project's tests and the layout before it, took 4118 s (68.6 minutes) of wall time. Its verdict was FAIL, because the pending list of that commit still held ramp_error, which the run met (1.47 LSB). The pending list was set from this run afterwards, and every other row agreed with it. signoff/dtc.toml took 143 s (SIGNOFF OPEN, its span row pending) and signoff/steer_latch.toml 16 s (SIGNOFF PASS), so the whole `.ci/run` takes about 72 minutes. The inl bench and its eight mismatch samples fill the eight workers for the first 25 minutes. The operating point's repair (see Operating point) cut the preset benches' run times to between a third and a half of those of commit 9ba408f, whose `.ci/run` took 146 minutes locally and 103 minutes in CI. The signoff run of commit 0718170's netlists took 61.7 minutes. The runs of this commit are longer because the driver has four stages, the code register sixteen more latches, and the carrier and ramp allow more Newton iterations to each source step.
