@@ -189,8 +189,8 @@ here. Rows that are not met stand in the pending list with their figures.
      - serious
      - Circuit faults sit in blocks that stay schematic, or patch a cell
        and its layout script together.
-     - the layout fault of the steering latch, caught by lvs; the circuit
-       faults come with the model
+     - the layout faults of the steering latch and the DTC, each caught by
+       lvs; the circuit faults come with the model
    * - R19
      - The solver bench's tolerance hides an off-by-one in the search.
      - serious
@@ -202,7 +202,8 @@ here. Rows that are not met stand in the pending list with their figures.
      - serious
      - Circuit faults aim at the short model_tables bench, and the wall
        time of every CI run is recorded.
-     - the bench notes
+     - the bench notes (about 72 minutes for the signoff run of commit
+       214a5f3)
    * - R21
      - signoff runs no bench that no row names.
      - minor
