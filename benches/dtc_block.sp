@@ -1,8 +1,8 @@
 dtc block: base delay, fine span, pulse width and history of one dtc
 
 .option method=gear reltol=1e-4 klu
-* klu, because with the sense pmos at 3.5 um the default solver lost the operating point of
-* the search's first run at slow_cold
+* klu, because with the sense pmos widened from 3 um the default solver lost the operating
+* point of the search's first run at slow_cold
 
 * supply through 0.1 ohm, because an ideal source stalls the time step at the tap edges
 vdd vdd_src 0 {vdd}

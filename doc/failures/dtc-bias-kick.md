@@ -20,6 +20,6 @@ The capacitor was therefore returned to 40 um by 2 um. The kick stays unmet at t
 
 ## Third attempt: the larger decoupling with KLU
 
-The two operating points that the 120 um by 2 um capacitor had broken both converge now: dtc_block uses KLU, and the jitter bench uses KLU for its transient runs (see the failure note on the operating point). The capacitor is therefore 120 um by 2 um again, with the DTC's sense and varactor unit recentred for the span (see the failure note on the fine span). Bench bias_kick then gave kick_ps = 1.07 ps at typ (shifts of -0.93 ps and -1.07 ps with the neighbour at codes 0 and 31; signoff sim of the cells before the sense was recentred, with the unit at 0.605 um). dtc_block gives the first firing after a code change within 1.8 ps of a repeat and history_ps within 1.5 ps at the three corners, so code_change and code_history are met.
+The two operating points that the 120 um by 2 um capacitor had broken both converge now: dtc_block uses KLU, and the jitter bench uses KLU for its transient runs (see the failure note on the operating point). The capacitor is therefore 120 um by 2 um again, with the DTC's sense and varactor unit recentred for the span (see the failure note on the fine span). Bench bias_kick then gave kick_ps = 1.07 ps at typ (shifts of -0.93 ps and -1.07 ps with the neighbour at codes 0 and 31; signoff sim of a copy of the cells of commit e80e995 with the larger capacitor and the unit at 0.605 um). The signoff run of commit 214a5f3, with the sense recentred, gave 1.08 ps at typ, 0.45 ps at slow_cold and 0.80 ps at fast_hot. dtc_block gives the first firing after a code change within 1.8 ps of a repeat and history_ps within 1.5 ps at the three corners, so code_change and code_history are met.
 
 The kick stays above its 0.5 ps limit after three attempts. What is left is a leg for each DTC, whose power the front end does not have at today's leg current, or a starving stack whose gate charge does not change when it switches.

@@ -111,7 +111,7 @@ The fine span is now within 3% of 302.7 ps at the three locked corners, with abo
 
 With the 3.5 um sense, the search's first run of dtc_block at slow_cold lost its operating point with the default solver (also with itl1=500 and with gminsteps=0), and converged with KLU alone, which the bench now uses.
 
-With the DTC bias's decoupling tripled (see the failure note on the bias kick), the span at typ grew against slow_cold, and 3.5 um with a 0.605 um unit gave 310.4, 292.0 and 295.4 ps at typ, slow_cold and fast_hot. The sense PMOS is therefore 3.75 um and the unit 0.611 um, and bench dtc_block gives (signoff sim at each corner of the cells committed with this note):
+With the DTC bias's decoupling tripled (see the failure note on the bias kick), the span at typ grew against slow_cold, and 3.5 um with a 0.605 um unit gave 310.4, 292.0 and 295.4 ps at typ, slow_cold and fast_hot. The sense PMOS is therefore 3.75 um and the unit 0.611 um, and bench dtc_block gives (signoff sim at each corner of the cells of commit 1811635):
 
 | corner | span_ps | path_skew_ps | change_error_ps | history_ps |
 |---|---|---|---|---|
