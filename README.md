@@ -14,7 +14,7 @@ dphi -> solver -> code[31:0] -> code register -> DTC0..DTC3 -> set/reset -> stee
 
 ## Results
 
-Figures from the signoff run of `.ci/run` on a clean clone of commit 214a5f3, whose netlists, benches and configuration are those of the commit that carries this table. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads. A dash marks a corner that the row does not run; signoff/pending gives the reason for each row that is not met.
+Figures from the signoff run of `.ci/run` on a clean clone of commit 214a5f3, whose netlists, benches and configuration are those of the commit that carries this table. The steering latch is simulated from its extracted layout, every other block from its schematic with estimated wire loads, and with the drawn DTC the rows that the specification holds extracted fail (see [Drawn DTC](#drawn-dtc)). A dash marks a corner that the row does not run; signoff/pending gives the reason for each row that is not met.
 
 | row | limit | typ | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -42,6 +42,8 @@ Figures from the signoff run of `.ci/run` on a clean clone of commit 214a5f3, wh
 | bias_kick (ps) | 0.5 | 1.08 | 0.45 | 0.80 | pending |
 | relock_pulse (cycles) | 200 | 0 | - | - | met |
 | relock_cycle (cycles) | 200 | 70 | - | - | met |
+
+toggle_error at typ is for the carrier bench's words, and a steady 3.5 pi carrier misses it at typ as well.
 
 The preset rows hold the line delay at the first measured frame within 0.5 LSB. preset_ramp, preset_inl, preset_heal and preset_dll_step are met at every corner they run, and preset_carrier at typ and fast_hot. At slow_cold the carrier's line settles about 11 ps long (preset_carrier 11.2 ps, static_offset 11.4 ps), while the DLL alone settles at +2.2 ps, and the cause is not yet found. The rows of the model and the solver's flow have no bench yet, and dtc_area has no figure until the models configuration takes the DTC's layout. The failure notes in doc/failures describe each miss, doc/corners.md the crossed corners and doc/mismatch.md the 64-sample mismatch run.
 
@@ -74,7 +76,7 @@ The DTC is drawn on the same generators (signoff/dtc.toml). The NMOS devices sit
 | delay from tap_lo to setb at code 0 (ps) | 594.4 | 942.3 | 426.8 |
 | span of the first firing after the code change (ps) | 298.0 | 264.1 | 285.4 |
 
-The same bench on the DTC's schematic (`signoff sim --schematic` on commit 9b0f74d) meets the row at every corner, with spans of 311.0, 294.4 and 295.3 ps, delays of 411.7, 640.8 and 310.8 ps and first firings after the change of 310.6, 292.9 and 294.8 ps at typ, slow_cold and fast_hot. The wiring of the drawn DTC adds 37 to 47% to the delay and takes 9 to 11 ps off the span, and at slow_cold the new fine code is not fully in place by the next firing (see the failure note on the DTC's wiring).
+The same bench on the DTC's schematic (`signoff sim --schematic` on commit 9b0f74d) meets the row at every corner, with spans of 311.0, 294.4 and 295.3 ps, delays of 411.7, 640.8 and 310.8 ps and first firings after the change of 310.6, 292.9 and 294.8 ps at typ, slow_cold and fast_hot. The wiring of the drawn DTC adds 37 to 47% to the delay and takes 9 to 11 ps off the span, and at slow_cold the new fine code is not fully in place by the next firing (see the failure note on the DTC's wiring). In the whole circuit the drawn DTC fails toggle_count, toggle_error, heal, ramp_count and inl. Its tap-select and enable decode settles too slowly on the drawn wiring, so the first firing after a change of tap select or after a disabled quarter comes late or is lost at every corner, and its set path is slower than its reset path.
 
 | figure | value |
 |---|---|
