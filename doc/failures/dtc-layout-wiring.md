@@ -49,4 +49,4 @@ Commit 8070243 moved the latch outputs and their decoded selects, which are stat
 
 The base delay is still 37 to 47% over the schematic's, and the wiring takes 9 to 11 ps off the span, which puts slow_cold and fast_hot below 293.6 ps. In the scratch deck on commit 8070243, the code latch opened 630 ps after tap_hi fell at slow_cold, and bit 4 settled 3 ps before the next tap, and in the signoff run the first firing after a code change is still 21.5 ps short of the repeated code at slow_cold. The DTC needs the layout of a standard-cell row, NMOS and PMOS of each gate facing each other across a gap of about 1 um, with gates and drains joined by straps inside the gap and a channel only for the nets that leave a gate. The code latches with their open and open_b drivers should form one group, and the tap path from tap_lo to fine another next to the bank. Where the wiring cannot come near a gate load, the tap input, the latch control and their drivers need sizes that allow for it, which is a change of the cell.
 
-In the whole circuit the drawn DTC fails toggle_count, toggle_error, heal, ramp_count and inl. Its tap-select and enable decode (use_lo and use_hi, NOR gates with two series 0.6 um pull-ups driving the 1 um and 4 um select gates) settles too slowly on the drawn wiring, so the select often changes after the tap that it gates has risen, and the first firing after a change of tap select or after a disabled quarter comes late or is lost at every corner. Its set path is also slower than its reset path. The dtc_span bench changes only the fine code on one tap, and the whole-circuit benches use the DTC's schematic, so no bench of the project fires the drawn DTC across a tap change or after a disabled quarter. The decode needs drive sized for its wiring, which is a change of the cell.
+The tap-select and enable decode (use_lo and use_hi, NOR gates with two series 0.6 um pull-ups driving the 1 um and 4 um select gates) is too slow on the drawn wiring: the select often changes after the tap that it gates has risen, which is why the main function fails with the drawn DTC in the whole circuit. dtc_span changes only the fine code on one tap, so no bench of the project fires the drawn DTC across a tap change or after a disabled quarter. The decode needs drive sized for its wiring, which is a change of the cell.
